@@ -36,12 +36,18 @@ def read_table(path, names=None):
     if not numpy.all(numpy.isfinite(data)):
         raise MeasureError(f"{path}: value that is not finite")
 
-    table = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    table = {_plain(name): data[:, index] for index, name in enumerate(header)}
     table["time"] = data[:, 0]
     for name in names or []:
-        if name.lower() not in table:
+        if _plain(name) not in table:
             raise MeasureError(f"{path}: vector {name} is missing")
     return table
+
+
+def _plain(name):
+    """Vector name without its v( ) wrapper, in lower case."""
+    name = name.lower()
+    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
 
 
 def _is_number(word):
@@ -67,9 +73,9 @@ def crossings(time, value, level, direction):
 
 
 def first_crossing(time, value, level, direction, after=-math.inf, before=math.inf):
-    """The first crossing in (after, before); a missing one is an error."""
+    """The first crossing in (after, before]; a missing one is an error."""
     times = crossings(time, value, level, direction)
-    times = times[(times > after) & (times < before)]
+    times = times[(times > after) & (times <= before)]
     if not len(times):
         raise MeasureError(f"no {'rising' if direction > 0 else 'falling'} crossing of {level:g}"
                            f" between {after:g} and {before:g} s")
@@ -97,8 +103,13 @@ def settle_time(time, value, final, tolerance, after=-math.inf):
 
 
 def report(figures):
-    """Print figures as name = number, the form the sign-off reads."""
-    for name, number in figures.items():
+    """Print figures as name = number, the form the sign-off reads.
+
+    figures is a dict, or a list of (name, number) pairs where a name repeats
+    once for each edge or row that it judges.
+    """
+    pairs = figures.items() if isinstance(figures, dict) else figures
+    for name, number in pairs:
         if not math.isfinite(number):
             raise MeasureError(f"{name} is not finite")
         print(f"{name} = {number:.6g}")

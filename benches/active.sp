@@ -1,0 +1,31 @@
+dryreset active power during a conversion
+.include "$ROOT/ip/dryreset.spice"
+
+* One row: wake-up, auto-zero, then a ramp through 48 steps with the latch
+* clocked at 100 MHz. Power is averaged over the ramp.
+.param row1=0.105u
+.param ramp0=0.6
+.param slope=1e5
+
+.include "$ROOT/benches/macro_bench.inc"
+
+* pixel at its reset level
+vrstsrc rstsrc 0 pwl(0 0 20n 0 20.1n {vdd} 100n {vdd} 100.1n 0)
+xrst rstsrc 0 0 vbench vbench rst sky130_fd_sc_hd__buf_2
+vrampsrc rampsrc 0 pwl(0 {ramp0} {row1+1285n} {ramp0} {row1+1286n} {ramp0-8m}
++ {row1+1305n} {ramp0-8m} {row1+1785n} {ramp0-8m+slope*480n})
+venable enable 0 pwl(0 0 {row1-4n} 0 {row1-3.9n} {vdd})
+
+.tran 100p {row1+1.79u}
+.save i(vdd) v(vdd)
+
+.control
+run
+* average over the 48 ramp periods
+let t1 = 1.305u + 0.105u
+let t2 = t1 + 480n
+meas tran pavg avg v(vdd)*i(vdd) from=$&t1 to=$&t2
+let power = -pavg * 1e6
+echo "power_uw = $&power"
+.endc
+.end
