@@ -49,7 +49,7 @@ venable enable 0 pwl(0 0 {row1-4n} 0 {row1-3.9n} {vdd} 7.03u {vdd} 7.0301u 0
 + {row2-4n} 0 {row2-3.9n} {vdd})
 
 .tran 100p 11.6u
-.save v(clk) v(count) v(ramp) v(xdut.col) v(qout) v(ready) v(xdut.az) v(xdut.clkb) v(xdut.pd) v(fd)
+.save v(clk) v(count) v(rampsrc) v(xdut.col) v(qout) v(ready) v(xdut.az) v(xdut.clkb) v(xdut.pd) v(fd)
 
 .control
 set wr_singlescale
@@ -60,6 +60,7 @@ let q = v(qout)
 let az = v(xdut.az)
 let clkb = v(xdut.clkb)
 let pd = v(xdut.pd)
-wrdata conversion.txt v(clk) v(count) v(ramp) col q v(ready) az clkb pd v(fd)
+let ramp = v(rampsrc)
+wrdata conversion.txt v(clk) v(count) ramp col q v(ready) az clkb pd v(fd)
 .endc
 .end

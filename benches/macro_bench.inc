@@ -13,7 +13,8 @@ vclock clock 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 xclock clock 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4
 
 * sequencer reset
-vrstn rstn 0 pwl(0 0 20n 0 20.1n {vdd})
+* It starts high and falls at 0.5 ns, because Icarus sees no reset edge at time zero.
+vrstn rstn 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 20n 0 20.1n {vdd})
 
 * sequencer
 .include "$ROOT/benches/sequencer_cosim.inc"

@@ -50,8 +50,9 @@ def measure_table(table):
 
     figures = []
     for row, opened in enumerate(az_opens):
-        ramp_zero = value_at(time, table["ramp"], opened)
-        column_zero = value_at(time, table["col"], opened)
+        # zeroed levels half a period before az opens, clear of switching
+        ramp_zero = value_at(time, table["ramp"], opened - period / 2)
+        column_zero = value_at(time, table["col"], opened - period / 2)
         edges = []
         for start, end in ramps[2 * row:2 * row + 2]:
             if start < opened:

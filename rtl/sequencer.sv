@@ -1,0 +1,77 @@
+// dryreset row sequencer
+
+`timescale 1ns / 1ps
+
+module sequencer #(
+    parameter int BIAS_CYCLES      = 60,
+    parameter int DISCHARGE_CYCLES = 2,
+    parameter int AZ_OPEN          = 116,
+    parameter int AZH_OPEN         = 128,
+    parameter int READY            = 130
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic enable,
+    output logic pd,
+    output logic discharge,
+    output logic az,
+    output logic azh,
+    output logic latch_en,
+    output logic ready
+);
+
+    localparam int AZ_CLOSE = BIAS_CYCLES + DISCHARGE_CYCLES;
+    localparam int WIDTH = $clog2(READY + 1);
+
+    logic [WIDTH-1:0] count;
+    logic [WIDTH-1:0] step;
+    logic latch_arm;
+
+    // Count cycles of the row, holding at ready
+    always_comb begin
+        if (pd)
+            step = '0;
+        else if (count == WIDTH'(READY))
+            step = count;
+        else
+            step = count + 1'b1;
+    end
+
+    // Decode the phases from the next count
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd        <= 1'b1;
+            count     <= '0;
+            discharge <= 1'b0;
+            az        <= 1'b0;
+            azh       <= 1'b0;
+            latch_arm <= 1'b0;
+            ready     <= 1'b0;
+        end else if (!enable) begin
+            pd        <= 1'b1;
+            count     <= '0;
+            discharge <= 1'b0;
+            az        <= 1'b0;
+            azh       <= 1'b0;
+            latch_arm <= 1'b0;
+            ready     <= 1'b0;
+        end else begin
+            pd        <= 1'b0;
+            count     <= step;
+            discharge <= step >= WIDTH'(BIAS_CYCLES) && step < WIDTH'(AZ_CLOSE);
+            az        <= step >= WIDTH'(AZ_CLOSE) && step < WIDTH'(AZ_OPEN);
+            azh       <= step >= WIDTH'(AZ_CLOSE) && step < WIDTH'(AZH_OPEN);
+            latch_arm <= step >= WIDTH'(AZ_OPEN);
+            ready     <= step >= WIDTH'(READY);
+        end
+    end
+
+    // Move latch_en on the falling edge so that the nand2 latch clock never glitches
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            latch_en <= 1'b0;
+        else
+            latch_en <= latch_arm;
+    end
+
+endmodule
