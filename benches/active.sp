@@ -22,9 +22,10 @@ venable enable 0 pwl(0 0 {row1-4n} 0 {row1-3.9n} {vdd})
 .control
 run
 * average over the 48 ramp periods
-let t1 = 1.305u + 0.105u
-let t2 = t1 + 480n
-meas tran pavg avg v(vdd)*i(vdd) from=$&t1 to=$&t2
+let supply = v(vdd) * i(vdd)
+let start = 1.305u + 0.105u
+let stop = start + 480n
+meas tran pavg avg supply from=$&start to=$&stop
 let power = -pavg * 1e6
 echo "power_uw = $&power"
 .endc
