@@ -1,0 +1,47 @@
+Comparator delay bench
+
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* bias, released at the start
+xbias pd vbn vbc vbp vdd vss bias
+
+* clock and sequence through kit buffers
+vclk clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+xclkbuf clock_source vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
+vlatchen latch_en_source 0 pwl(0 0 1145n 0 1145.1n {vdd})
+xlatchenbuf latch_en_source vss vss vdd vdd latch_en sky130_fd_sc_hd__buf_2
+xclkgate clk latch_en vss vss vdd vdd clkb sky130_fd_sc_hd__nand2_1
+vaz az_source 0 pwl(0 0 600n 0 600.1n {vdd} 1145n {vdd} 1145.1n 0)
+xazbuf az_source vss vss vdd vdd az sky130_fd_sc_hd__buf_2
+
+* azh opens just ahead of an evaluation edge, at the end of a reset half-period
+vazh azh_source 0 pwl(0 0 600n 0 600.1n {vdd} 1259.5n {vdd} 1259.6n 0)
+xazhbuf azh_source vss vss vdd vdd azh sky130_fd_sc_hd__buf_2
+vpd pd_source 0 0
+xpdbuf pd_source vss vss vdd vdd pd sky130_fd_sc_hd__buf_2
+
+* column through the follower impedance
+vcol column_source 0 0.45
+rcol column_source col 30k
+ccolumn col vss 2p
+
+* ramp through 1 kOhm
+vramp ramp_source 0 pwl(0n 0.6 1300n 0.6 1311n 0.592 1501n 0.611 1512n 0.592 1702n 0.611 1713n 0.592 1903n 0.611 1914n 0.592 2104n 0.611 2115n 0.592 2305n 0.611 2316n 0.592 2506n 0.611 2517n 0.592 2707n 0.611 2718n 0.592 2908n 0.611 2919n 0.592 3109n 0.611 3120n 0.592 3310n 0.611)
+rramp ramp_source ramp 1k
+
+* comparator and its next stage
+xdut col ramp az azh clkb pd q vbp vdd vss comparator
+xqbuf q vss vss vdd vdd q_next sky130_fd_sc_hd__buf_2
+
+* record
+.tran 0.05n 3.31u
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ramp_source) v(q)
+run
+wrdata delay.txt v(ramp_source) v(q)
+.endc
+.end

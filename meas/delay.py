@@ -1,0 +1,55 @@
+"""Ramp crossing to latched edge, over ten clock phases"""
+
+import os
+
+import numpy
+
+from meas import waves
+
+CROSSINGS = 10
+
+
+def delays(time, ramp, q, count=CROSSINGS):
+    """Delays from each rising ramp crossing of its auto-zero level to the next q rising edge."""
+    zero = float(ramp[0])
+    swing = float(numpy.max(q) - numpy.min(q))
+    if swing < 0.5:
+        raise waves.MeasureError(f"q swings only {swing:.3g} V")
+    threshold = float(numpy.min(q)) + swing / 2
+
+    # Find the crossings, each segment ending at the ramp's fast return.
+    rises = waves.crossings(time, ramp, zero, 1)
+    falls = waves.crossings(time, ramp, zero, -1)
+    if len(rises) != count:
+        raise waves.MeasureError(f"{len(rises)} ramp crossings, expected {count}")
+
+    # Pair each crossing with the first q edge of its own segment.
+    edges = waves.crossings(time, q, threshold, 1)
+    found = []
+    for crossing in rises:
+        start = falls[falls < crossing]
+        if not len(start):
+            raise waves.MeasureError(f"no ramp return before the crossing at {crossing:g} s")
+        end = falls[falls > crossing]
+        end = end[0] if len(end) else time[-1]
+        inside = edges[(edges > start[-1]) & (edges < end)]
+        if not len(inside):
+            raise waves.MeasureError(f"no q edge after the crossing at {crossing:g} s")
+        found.append(inside[0] - crossing)
+    return numpy.array(found)
+
+
+def measure(folder):
+    print(f"reading {folder}/delay.txt")
+    table = waves.read_table(os.path.join(folder, "delay.txt"), ["ramp_source", "q"])
+    values = delays(table["time"], table["ramp_source"], table["q"]) * 1e9
+    print("delays in ns: " + " ".join(f"{value:.2f}" for value in values))
+    return {
+        "delay_ns": float(values.max()),
+        "delay_best_ns": float(values.min()),
+        "delay_spread_ns": float(values.max() - values.min()),
+    }
+
+
+if __name__ == "__main__":
+    waves.main(measure)

@@ -1,0 +1,47 @@
+"""Residual offset from an up and a down ramp"""
+
+import os
+
+import numpy
+
+from meas import waves
+
+
+def trip_levels(time, ramp, q):
+    """Ramp levels, relative to the auto-zero level, at which q rises going up and falls going down."""
+    zero = float(ramp[0])
+    swing = float(numpy.max(q) - numpy.min(q))
+    if swing < 0.5:
+        raise waves.MeasureError(f"q swings only {swing:.3g} V")
+    threshold = float(numpy.min(q)) + swing / 2
+
+    # Split the sweep at its bottom and its top.
+    top = int(numpy.argmax(ramp))
+    bottom = int(numpy.argmin(ramp[:top + 1]))
+    if not bottom < top < len(ramp) - 1 or ramp[-1] >= ramp[top]:
+        raise waves.MeasureError("the ramp is not a sweep up and then down")
+    if q[bottom] > threshold or q[top] < threshold:
+        raise waves.MeasureError("q is not low at the bottom of the sweep and high at its top")
+
+    # Read the ramp where q changes on each side.
+    rise = waves.first_crossing(time, q, threshold, 1, after=time[bottom], before=time[top])
+    fall = waves.first_crossing(time, q, threshold, -1, after=time[top])
+    up = waves.value_at(time, ramp, rise) - zero
+    down = waves.value_at(time, ramp, fall) - zero
+    return up, down
+
+
+def measure(folder):
+    print(f"reading {folder}/offset.txt")
+    table = waves.read_table(os.path.join(folder, "offset.txt"), ["ramp_source", "q"])
+    up, down = trip_levels(table["time"], table["ramp_source"], table["q"])
+    print(f"trip levels {up * 1e3:.4f} mV up, {down * 1e3:.4f} mV down")
+    return {
+        "vos_mv": (up + down) / 2 * 1e3,
+        "vos_up_mv": up * 1e3,
+        "vos_down_mv": down * 1e3,
+    }
+
+
+if __name__ == "__main__":
+    waves.main(measure)

@@ -1,0 +1,88 @@
+"""Tests of the delay measurement"""
+
+import os
+
+import numpy
+import pytest
+
+from meas import delay
+from meas.waves import MeasureError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+ZERO = 0.6
+PERIOD = 201e-9
+
+
+def sweep(delays, step=0.1e-9):
+    """Sawtooth ramp with one crossing a period and q rising the given delays after each."""
+    time = numpy.arange(0, 0.2e-6 + PERIOD * len(delays) - step / 2, step)
+    ramp = numpy.full_like(time, ZERO)
+    q = numpy.zeros_like(time)
+    for index, late in enumerate(delays):
+        start = 0.2e-6 + PERIOD * index
+        fall = (time >= start) & (time < start + 11e-9)
+        rise = (time >= start + 11e-9) & (time < start + PERIOD)
+        top = ZERO + 11e-3 if index else ZERO
+        ramp[fall] = top - (top - ZERO + 8e-3) * (time[fall] - start) / 11e-9
+        ramp[rise] = ZERO - 8e-3 + 0.1e6 * (time[rise] - start - 11e-9)
+        crossing = start + 91e-9
+        q[(time >= crossing + late) & (time < start + PERIOD + 30e-9)] = 1.8
+    return time, ramp, q
+
+
+def test_worst_of_rising_delays():
+    values = [20e-9 + 1e-9 * index for index in range(10)]
+    print("checking delays that grow period by period")
+    found = delay.delays(*sweep(values))
+    assert found == pytest.approx(values, abs=0.2e-9)
+    assert found.max() == pytest.approx(29e-9, abs=0.2e-9)
+
+
+def test_worst_of_falling_delays():
+    values = [35e-9 - 1.5e-9 * index for index in range(10)]
+    print("checking delays that shrink period by period")
+    found = delay.delays(*sweep(values))
+    assert found.max() == pytest.approx(35e-9, abs=0.2e-9)
+    assert found.min() == pytest.approx(21.5e-9, abs=0.2e-9)
+
+
+def test_edge_before_crossing_is_negative():
+    values = [10e-9] * 9 + [-5e-9]
+    found = delay.delays(*sweep(values))
+    assert found[-1] == pytest.approx(-5e-9, abs=0.2e-9)
+
+
+def test_missing_edge_fails():
+    time, ramp, q = sweep([20e-9] * 10)
+    q[time > 1.5e-6] = 0.0
+    with pytest.raises(MeasureError):
+        delay.delays(time, ramp, q)
+
+
+def test_wrong_crossing_count_fails():
+    with pytest.raises(MeasureError):
+        delay.delays(*sweep([20e-9] * 9))
+
+
+def test_flat_output_fails():
+    time, ramp, q = sweep([20e-9] * 10)
+    with pytest.raises(MeasureError):
+        delay.delays(time, ramp, numpy.zeros_like(q))
+
+
+def test_record_file():
+    print("reading a short record with the last delay the worst")
+    figures = delay.measure(os.path.join(CASES, "delay_worst_last"))
+    assert figures["delay_ns"] == pytest.approx(30.0, abs=0.6)
+    assert figures["delay_best_ns"] == pytest.approx(21.0, abs=0.6)
+    assert figures["delay_spread_ns"] == pytest.approx(9.0, abs=1.2)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(MeasureError):
+        delay.measure(os.path.join(CASES, "delay_garbled"))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        delay.measure(str(tmp_path))
