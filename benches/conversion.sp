@@ -9,7 +9,7 @@ dryreset whole-circuit conversion, two rows back to back
 .param window1=2560n window2=1200n
 .param slope=1e5
 .param ramp0=0.6
-.param iph1=6n iph2=1.5n
+.param iph1=5.2n iph2=1.5n
 
 .include "$ROOT/benches/macro_bench.inc"
 

@@ -6,7 +6,7 @@ dryreset wake-up from power-down
 * the column stays high until the discharge pulse.
 .param row1=1.505u
 .param ramp0=0.6
-.param iph1=6n
+.param iph1=5.2n
 
 .include "$ROOT/benches/macro_bench.inc"
 

@@ -51,6 +51,15 @@ def test_release_time_is_subtracted():
     assert early["wake_us"] == pytest.approx(late["wake_us"], abs=0.005)
 
 
+def test_slow_drift_is_not_settling():
+    table = case(settle=0.9e-6)
+    # 4 mV/us of dark-current drift, the same before and after settling
+    table["col"] = table["col"] - 4e3 * table["time"]
+    result = figures(table)
+    assert result["column_settled_us"] == pytest.approx(0.9, abs=0.005)
+    assert result["column_drift_mv_per_us"] == pytest.approx(-4.0, abs=0.01)
+
+
 def test_no_decision_fails():
     table = case()
     table["q"][:] = 0.0
