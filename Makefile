@@ -2,11 +2,17 @@
 
 IVERILOG ?= iverilog
 PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/dryreset.toml
 BUILD := build/rtl
 
-.PHONY: all rtl sequencer-bench test clean
+.PHONY: all setup rtl conversion sequencer-bench test signoff clean
 
 all: rtl
+
+# Install the Python packages that the measurements and tests import
+setup:
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check pytest numpy
 
 rtl: $(BUILD)/sequencer.vvp
 
@@ -15,11 +21,19 @@ $(BUILD)/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 
-sequencer-bench:
+# Convert two rows at typical and print the codes
+conversion: setup rtl
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+
+sequencer-bench: rtl
 	$(PYTHON) scripts/sequencer_bench.py --check
 
-test:
+test: setup rtl
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) scripts/sequencer_bench.py --check
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
 
 clean:
 	rm -rf build

@@ -14,6 +14,9 @@ mkdir -p "$out"
     tail -n +2 "$deck"
 } > "$out/run.sp"
 cd "$out"
+
+# The kit models need HSPICE compatibility
+printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > .spiceinit
 echo "running $deck at $corner in $out"
 ngspice -b run.sp > run.log 2>&1 || { tail -n 20 run.log; exit 1; }
 grep -E '^[A-Za-z_][A-Za-z0-9_]* *= ' run.log || true
