@@ -1,0 +1,1 @@
+"""Pixel reset-noise model"""
