@@ -37,3 +37,8 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+# Sequencer through the stock flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
