@@ -33,7 +33,10 @@ xccol col gcol sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcramp ramp gramp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xazcol probe az out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xazramp gramp az mirror vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xazh out azh ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xazh out azh ref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xazhdummy ref azhb ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xazhinvp azhb azh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xazhinvn azhb azh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xchold ref vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcout out vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xpreamp gcol gramp mirror out vbp vdd vss preamp
@@ -43,6 +46,7 @@ cgramp gramp vss 3f
 cmirror mirror vss 3f
 cout out vss 3f
 cref ref vss 2f
+cazhb azhb vss 1f
 xqbuf q vss vss vdd vdd q_next sky130_fd_sc_hd__buf_2
 
 * loop-breaking probe at the gcol side of the az switch
@@ -73,9 +77,9 @@ meas ac phase_at_unity find loop_phase when loop_magnitude=1 fall=1
 let phase_margin_deg = 180 + phase_at_unity
 echo "phase_margin_deg = $&phase_margin_deg"
 
-* tail current of ten units, for the record
+* tail current of fourteen units, for the record
 op
-let tail_ua = 10e6*abs(@m.xpreamp.xtail1.msky130_fd_pr__pfet_01v8[id])
+let tail_ua = 14e6*abs(@m.xpreamp.xtail1.msky130_fd_pr__pfet_01v8[id])
 echo "tail_current_ua = $&tail_ua"
 .endc
 .end

@@ -2,7 +2,9 @@
 .subckt strongarm inp inn clkb clear q vdd vss
 
 * tail, evaluates while clkb is low
-xtail source clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L 0.5 keeps reset leakage at pA
+* A narrow tail limits the kickback on out and ref, which otherwise shows as
+* hysteresis and adds to the delay at ff, where the inputs sit near 0.5 V.
+xtail source clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ L 0.5 keeps reset leakage at pA
 
 * input pair
 xinp drainp inp source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, keeps out node light

@@ -1,5 +1,13 @@
 # Systematic offset at ff
 
-With mismatch off, the offset bench reads -0.149 mV at tt and -0.149 mV at ss, but -0.450 mV at ff (1.98 V, 105 C). The systematic part must stay at most 0.3 mV. The up and down trip levels at ff (+1.31 mV and -2.21 mV) are also wider than at tt (+0.71 mV and -1.01 mV), which points to the lower preamp gain at ff (about 24). The azh charge and the latch kickback on out are divided by that gain.
+With mismatch off, the offset bench read -0.149 mV at tt and ss, but -0.450 mV at ff (1.98 V, 105 C). The systematic part must stay at most 0.3 mV. The azh switch leaves half its channel charge on Chold when it opens, about 0.25 fC at ff, or 5 mV on 50 fF, and this is divided only by the column-to-output gain (about 18 at ff).
 
-No fix is in place yet. Restoring a gain of at least 30 at ff (see the note on preamp gain against ramp lag) is the first step. A half-size dummy on the ref side of the azh switch would cancel its channel charge.
+A shorted dummy on the ref side of the azh switch now takes this charge back. The dummy has to be half of the switch and cannot be narrower than 0.42 um, so the switch is 0.84/0.15 um. An inverter inside the comparator drives the dummy from azh.
+
+| Corner | Before (mV) | After (mV) |
+|---|---|---|
+| tt | -0.149 | -0.049 |
+| ss | -0.149 | -0.049 |
+| ff | -0.450 | -0.250 |
+
+The offset bench resolves the mean in steps of 0.05 mV, because the latch decides once per 10 ns clock period on a 0.01 mV/ns ramp. The latch tail width also moves the ff figure (see latch-kickback-ff.md).

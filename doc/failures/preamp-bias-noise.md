@@ -7,3 +7,5 @@ The gate nodes carry about 130 nV/rtHz up to 5 MHz while az is closed. A test ru
 No fix is in place yet. You can filter vbp inside the preamp with a res_high_po and MIM RC whose pole is below 100 kHz, shorted by a pd-controlled switch during bias settling so that wake-up is kept. Another option is a tail cascode that lowers the tail's transconductance.
 
 The first bench also integrated each gate's noise on its own and added the two in quadrature, which counts the bias and tail noise that reaches both gates alike twice instead of cancelling it. The bench now integrates the noise of the gate difference. That gives az_uv = 398 uV and vn_uv = 432 uV at tt, 105 C, still over the 400 uV limit, so the row stays open.
+
+The headroom fix at ss (fourteen tail units and a wider mirror, see preamp-headroom-ss.md) raised vn_uv to 459 uV at tt and 512 uV at ff, both at 105 C, with az_uv of 418 and 451 uV. The tail now copies the bias line with a gain of fourteen.
