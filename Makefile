@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dryreset.toml
 BUILD := build/rtl
 
-.PHONY: all setup rtl conversion sequencer-bench test signoff clean
+.PHONY: all setup rtl conversion plots sequencer-bench test signoff clean
 
 all: rtl
 
@@ -24,6 +24,11 @@ $(BUILD)/sequencer.vvp: rtl/sequencer.sv
 # Convert two rows at typical and print the codes
 conversion: setup rtl
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+
+# Redraw the datasheet plot from the typical conversion run
+plots:
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check matplotlib
+	PYTHONPATH=. $(PYTHON) scripts/plot_conversion.py
 
 sequencer-bench: rtl
 	$(PYTHON) scripts/sequencer_bench.py --check

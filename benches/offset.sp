@@ -28,7 +28,8 @@ rcol column_source col 30k
 ccolumn col vss 2p
 
 * ramp through 1 kOhm
-vramp ramp_source 0 pwl(0n 0.6 1300n 0.6 1350n 0.595 2350n 0.605 3350n 0.595)
+* It dwells 100 ns at the bottom, so the preamp has caught up before the sweep starts.
+vramp ramp_source 0 pwl(0n 0.6 1300n 0.6 1350n 0.595 1450n 0.595 2450n 0.605 3450n 0.595)
 rramp ramp_source ramp 1k
 
 * comparator and its next stage
@@ -36,7 +37,7 @@ xdut col ramp az azh clkb pd q vbp vdd vss comparator
 xqbuf q vss vss vdd vdd q_next sky130_fd_sc_hd__buf_2
 
 * record
-.tran 0.05n 3.36u
+.tran 0.05n 3.46u
 .control
 set wr_singlescale
 set wr_vecnames

@@ -15,9 +15,9 @@ def trip_levels(time, ramp, q):
         raise waves.MeasureError(f"q swings only {swing:.3g} V")
     threshold = float(numpy.min(q)) + swing / 2
 
-    # Split the sweep at its bottom and its top.
+    # Split the sweep at its bottom and its top, taking the end of a dwell at the bottom.
     top = int(numpy.argmax(ramp))
-    bottom = int(numpy.argmin(ramp[:top + 1]))
+    bottom = top - int(numpy.argmin(ramp[top::-1]))
     if not bottom < top < len(ramp) - 1 or ramp[-1] >= ramp[top]:
         raise waves.MeasureError("the ramp is not a sweep up and then down")
     if q[bottom] > threshold or q[top] < threshold:

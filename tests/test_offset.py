@@ -37,6 +37,18 @@ def test_negative_offset_keeps_its_sign():
     assert (up + down) / 2 == pytest.approx(-0.6e-3, abs=10e-6)
 
 
+def test_late_fall_during_bottom_dwell():
+    print("checking a q that is still high when the ramp reaches its bottom and falls in the dwell")
+    time = numpy.arange(0, 2.3e-6, 0.5e-9)
+    ramp = numpy.interp(time, [0, 0.1e-6, 0.15e-6, 0.25e-6, 1.25e-6, 2.25e-6, 2.3e-6],
+                        [ZERO, ZERO, ZERO - 5e-3, ZERO - 5e-3, ZERO + 5e-3, ZERO - 5e-3, ZERO - 5e-3])
+    level = ramp - ZERO
+    q = numpy.where(time < 1.25e-6, level > 0.7e-3, level > -2.9e-3) * 1.8
+    q[time < 0.16e-6] = 1.8
+    up, down = offset.trip_levels(time, ramp, q)
+    assert (up + down) / 2 == pytest.approx(-1.1e-3, abs=10e-6)
+
+
 def test_no_flip_fails():
     time, ramp, q = sweep(up=1e-3, down=-1e-3)
     with pytest.raises(MeasureError):
