@@ -17,7 +17,34 @@ The noise of the comparator is estimated with the sampled-charge method. Each ph
    latch_en ready     clk,latch_en--nand2--clkb--^
 ```
 
-RESULTS
+## Results
+
+Every figure below is from the schematic (every block as transistors with junction areas and estimated wire loads, simulated in ngspice 45), as read by the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/dryreset.toml`), unless the row says otherwise. The comparator core is not drawn yet, so no figure comes from an extracted layout. The worst corner is given where a row runs at several. The verdict of that run is `SIGNOFF OPEN`: everything that failed is on the pending list.
+
+| Row | Limit | Figure | Worst at | State |
+|---|---|---|---|---|
+| Comparator noise at the column, 105 C (`noise`) | at most 400 uV | 423 to 512 uV | ff | open, estimate from .noise |
+| Residual offset, \|mean\| + 3 sigma of 30 samples (`offset`) | within 3 mV | 1.27 (tt), 1.38 (ss), 2.47 mV (ff) | ff | met; the ff figure is from `signoff sim ... offset --corner ff --samples 30` |
+| Delay, ramp crossing to latched output (`delay`) | at most 40 ns | 37.1 ns | tt | met |
+| Wake-up to the first valid decision (`wakeup`) | at most 2 us | 1.29 us | ss | met |
+| Power-down current, ff, 1.98 V, 105 C (`standby`) | at most 200 nA | 88.8 nA | ff | met |
+| Active power, tt (`power`) | at most 100 uW | 78.4 uW | tt | met |
+| Column swing, ss, 1.62 V, -40 C (`column_swing`) | at least 200 mV | 264 mV | ss | met |
+| Model reset noise against transistors (`model_reset_noise`) | within 10% | -0.3% (tt), +49% (ss), -2.1% (ff) | ss | open, model against schematic |
+| Double-sampled code error, typical (`function_typical`) | within 1 step | -0.78 steps | tt | met |
+| Latched edges after their crossings, typical (`edges_typical`) | -10 to 40 ns | 28 to 36 ns | tt | met |
+| Double-sampled code error, every corner (`function`) | within 1 step | -0.78 to +0.13 steps | tt | met |
+| Auto-zero loop phase margin (`autozero_stability`) | at least 60 deg | 63.6 deg | ss | met |
+| Bias start-up, worst of three runs (`bias_startup`) | at most 1000 ns | 477 ns | ss | met |
+| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | RTL in Icarus | met |
+| Sequencer through the stock flow | no violation, no negative slack | 0 violations, setup +0.72 ns, hold +0.32 ns | flow's slow and fast corners | met |
+| Stretch: comparator noise | at most 300 uV | 512 uV | ff | missed (gates nothing) |
+
+The conversion bench converts two rows back to back, the first with about 200 mV of signal. At tt the codes are 12 and 225 for the first row and 12 and 51 for the second, against column differences of 213.6 and 39.8 steps. The project's own rows from the design review are met in the same run: the systematic offset with mismatch off (at most 0.3 mV), the column's distance from final at az opening (at most 1 mV, 0.63 mV at ff), no latch clock edge while zeroing or in power-down, q low at each ready edge, the preamp tail current (at least 8 uA) and the latch clock order through d_cosim.
+
+![Two rows at typical](doc/conversion_tt.png)
+
+The plot is drawn by `make plots` (scripts/plot_conversion.py) from the typical run of `make conversion`.
 
 ## Getting started
 

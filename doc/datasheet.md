@@ -38,3 +38,25 @@ When enable falls, the sequencer drops latch_en and ready and asserts pd. In pow
 | strongarm | ip/strongarm.spice | pfet_01v8_lvt input StrongARM with SR output |
 | dryreset | ip/dryreset.spice | top level with the kit's drivers and the nand2 latch clock |
 | sequencer | rtl/sequencer.sv | cycle counter, one falling-edge flop for latch_en |
+
+## Performance
+
+The figures are from the schematic, as read by the sign-off run of `.ci/run` (`signoff run signoff/dryreset.toml`) at the specification's corners: tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistors and capacitors, ff at 1.98 V and 105 C with low ones. The comparator core is not drawn yet, so nothing here comes from an extracted layout.
+
+| Parameter | Condition | Figure | Limit |
+|---|---|---|---|
+| Input-referred noise at the column | 105 C, worst corner ff | 512 uV rms, estimate from .noise | 400 uV |
+| Residual offset, \|mean\| + 3 sigma | 30 mismatch samples, worst corner ff | 2.47 mV | 3 mV |
+| Delay at 0.1 mV/ns | worst of ten clock phases, worst corner tt | 37.1 ns | 40 ns |
+| Wake-up to the first valid decision | worst corner ss | 1.29 us | 2 us |
+| Power-down current | ff, clock running | 88.8 nA | 200 nA |
+| Active power | tt | 78.4 uW | 100 uW |
+| Column swing | ss | 264 mV | 200 mV |
+| Auto-zero loop phase margin | worst corner ss | 63.6 deg | 60 deg |
+| Bias start-up | worst of three runs, ss | 477 ns | 1000 ns |
+
+The noise row is not met. Its az term dominates, because the preamp's tail copies the noise of the bias line onto both gates and the two feedback paths of the auto-zero treat it unequally. The pixel reset-noise model agrees with the transistor estimate within 2.1% at tt and ff but reads 49% high at ss, where the reset switch is in weak inversion and the reset is soft.
+
+![Two rows at typical](conversion_tt.png)
+
+`make plots` draws this plot from the typical run of `make conversion`.
