@@ -32,7 +32,7 @@ last column names the test and says what the latest sign-off run shows.
      - high
      - A 50 fF cap_mim_m3_1 on out, matched to Chold, and Chold tracking out
        with the latch clocked between az and azh opening.
-     - ``offset`` mean and ``delay`` at tt with the latch clocked. Met: mean -0.04 mV, delay 37.1 ns. The comparison without clocked tracking was not run.
+     - ``offset`` mean and ``delay`` at tt with the latch clocked. Met: mean -0.06 mV, delay 37.1 ns. The comparison without clocked tracking was not run.
    * - R3
      - The preamp lag at ss, -40 C with the tail at 0.6 to 0.78 of typical
        moves the decision to a later edge, 39 to 53 ns.

@@ -8,6 +8,7 @@ import pytest
 
 from meas import column
 from meas.waves import MeasureError
+from records import write
 
 RELEASE = 1e-6
 FD_RELEASE = 0.975
@@ -30,13 +31,6 @@ def sweep_record(knee=0.15, slope=0.5, sign=-1, start=FD_RELEASE):
     sink = SINK * (1 + sign * slope * numpy.clip(knee - col, 0, None))
     return {"time": fd, "fdswept": fd, "colswept": col, "sink": sink}
 
-
-def write(path, table):
-    names = ["time"] + [name for name in table if name != "time"]
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(table[name] for name in names)):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
 def test_known_swing():

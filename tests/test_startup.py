@@ -8,6 +8,7 @@ import pytest
 
 from meas import startup
 from meas.waves import MeasureError
+from records import write
 
 FINAL = {"core": 8e-6, "tail": 12e-6, "sink": 1.5e-6}
 RELEASE = 1e-6
@@ -32,13 +33,6 @@ def record(settle, dead=()):
             table[f"{name}_{run}"] = numpy.where(time >= releases[run] + settle[run], level, 0.0)
     return table
 
-
-def write(path, table):
-    names = ["time"] + [name for name in table if name != "time"]
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(table[name] for name in names)):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
 def test_worst_run_is_taken_in_either_order():
