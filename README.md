@@ -26,6 +26,7 @@ Every figure below is from the schematic (every block as transistors with juncti
 | Comparator noise at the column, 105 C (`noise`) | at most 400 uV | 423 to 512 uV | ff | open, estimate from .noise |
 | Residual offset, \|mean\| + 3 sigma of 30 samples (`offset`) | within 3 mV | 1.27 (tt), 1.39 (ss), 2.47 mV (ff) | ff | met |
 | Delay, ramp crossing to latched output (`delay`) | at most 40 ns | 37.1 ns | tt | met |
+| Delay at ss, 1.62 V, 105 C, a crossing of the ranges (`delay_slow_hot`, the project's row) | at most 40 ns | 40.7 ns, from `signoff sim` | ss, 105 C | open |
 | Wake-up to the first valid decision (`wakeup`) | at most 2 us | 1.29 us | ss | met |
 | Power-down current, ff, 1.98 V, 105 C (`standby`) | at most 200 nA | 88.8 nA | ff | met |
 | Active power, tt (`power`) | at most 100 uW | 78.4 uW | tt | met |
@@ -42,7 +43,7 @@ Every figure below is from the schematic (every block as transistors with juncti
 
 The conversion bench converts two rows back to back, the first with about 200 mV of signal. At tt the codes are 12 and 225 for the first row and 12 and 51 for the second, against column differences of 213.6 and 39.8 steps. The project's own rows from the design review are met in the same run: the systematic offset with mismatch off (at most 0.3 mV), the column's distance from final at az opening (at most 1 mV, 0.63 mV at ff), no latch clock edge while zeroing or in power-down, q low at each ready edge, the preamp tail current (at least 8 uA) and the latch clock order through d_cosim.
 
-Two planted faults are rerun by the sign-off in a copy of the project, and each must fail its row: a disconnected bias start-up device (`bias_startup`) and a sequencer that moves latch_en on the rising clock edge (`sequencer_bench`). Both were caught in the last run.
+Two planted faults are rerun by the sign-off in a copy of the project, and each must fail its row: a disconnected bias start-up device (`bias_startup`) and a sequencer that moves latch_en on the rising clock edge (`sequencer_bench`). Both were caught in the last run. The runs at the crossings of the specification's ranges are in doc/corner_crossings.md.
 
 ![Two rows at typical](doc/conversion_tt.png)
 
