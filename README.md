@@ -26,7 +26,7 @@ Every figure below is from the schematic (every block as transistors with juncti
 | Comparator noise at the column, 105 C (`noise`) | at most 400 uV | 423 to 512 uV | ff | open, estimate from .noise |
 | Residual offset, \|mean\| + 3 sigma of 30 samples (`offset`) | within 3 mV | 1.27 (tt), 1.39 (ss), 2.47 mV (ff) | ff | met |
 | Delay, ramp crossing to latched output (`delay`) | at most 40 ns | 37.1 ns | tt | met |
-| Delay at ss, 1.62 V, 105 C, a crossing of the ranges (`delay_slow_hot`, the project's row) | at most 40 ns | 40.7 ns, from `signoff sim` | ss, 105 C | open |
+| Delay at ss, 1.62 V, 105 C, a crossing of the ranges (`delay_slow_hot`, the project's row) | at most 40 ns | 40.7 ns | ss, 105 C | open |
 | Wake-up to the first valid decision (`wakeup`) | at most 2 us | 1.29 us | ss | met |
 | Power-down current, ff, 1.98 V, 105 C (`standby`) | at most 200 nA | 88.8 nA | ff | met |
 | Active power, tt (`power`) | at most 100 uW | 78.4 uW | tt | met |

@@ -48,7 +48,7 @@ The figures are from the schematic, as read by the sign-off run of `.ci/run` (`s
 | Input-referred noise at the column | 105 C, worst corner ff | 512 uV rms, estimate from .noise | 400 uV |
 | Residual offset, \|mean\| + 3 sigma | 30 mismatch samples, worst corner ff | 2.47 mV | 3 mV |
 | Delay at 0.1 mV/ns | worst of ten clock phases, worst corner tt | 37.1 ns | 40 ns |
-| Delay at 0.1 mV/ns | ss, 1.62 V, 105 C, from `signoff sim` | 40.7 ns | 40 ns |
+| Delay at 0.1 mV/ns | ss, 1.62 V, 105 C | 40.7 ns | 40 ns |
 | Wake-up to the first valid decision | worst corner ss | 1.29 us | 2 us |
 | Power-down current | ff, clock running | 88.8 nA | 200 nA |
 | Active power | tt | 78.4 uW | 100 uW |
