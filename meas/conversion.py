@@ -53,13 +53,13 @@ def measure_table(table):
         # zeroed levels half a period before az opens, clear of switching
         ramp_zero = value_at(time, table["ramp"], opened - period / 2)
         column_zero = value_at(time, table["col"], opened - period / 2)
+        difference = (table["ramp"] - ramp_zero) - (table["col"] - column_zero)
         edges = []
         for start, end in ramps[2 * row:2 * row + 2]:
             if start < opened:
                 raise MeasureError(f"ramp window at {start:g} s starts before az opens")
             code, rise = convert(table, start, end, clock_edges, threshold)
             inside = (time > start) & (time < end)
-            difference = (table["ramp"] - ramp_zero) - (table["col"] - column_zero)
             cross = first_crossing(time[inside], difference[inside], 0.0, 1)
             ramp_span = (time > start + 2 * period) & (time < cross)
             if numpy.count_nonzero(ramp_span) < 3:

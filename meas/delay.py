@@ -12,10 +12,7 @@ CROSSINGS = 10
 def delays(time, ramp, q, count=CROSSINGS):
     """Delays from each rising ramp crossing of its auto-zero level to the next q rising edge."""
     zero = float(ramp[0])
-    swing = float(numpy.max(q) - numpy.min(q))
-    if swing < 0.5:
-        raise waves.MeasureError(f"q swings only {swing:.3g} V")
-    threshold = float(numpy.min(q)) + swing / 2
+    threshold = waves.midpoint(q)
 
     # Find the crossings, each segment ending at the ramp's fast return.
     rises = waves.crossings(time, ramp, zero, 1)

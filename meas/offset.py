@@ -10,10 +10,7 @@ from meas import waves
 def trip_levels(time, ramp, q):
     """Ramp levels, relative to the auto-zero level, at which q rises going up and falls going down."""
     zero = float(ramp[0])
-    swing = float(numpy.max(q) - numpy.min(q))
-    if swing < 0.5:
-        raise waves.MeasureError(f"q swings only {swing:.3g} V")
-    threshold = float(numpy.min(q)) + swing / 2
+    threshold = waves.midpoint(q)
 
     # Split the sweep at its bottom and its top, taking the end of a dwell at the bottom.
     top = int(numpy.argmax(ramp))

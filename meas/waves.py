@@ -89,6 +89,14 @@ def value_at(time, value, when):
     return float(numpy.interp(when, time, value))
 
 
+def midpoint(value, least_swing=0.5):
+    """Half-way level of a logic signal; one that barely moves is an error."""
+    swing = float(numpy.max(value) - numpy.min(value))
+    if swing < least_swing:
+        raise MeasureError(f"signal swings only {swing:.3g} V")
+    return float(numpy.min(value)) + swing / 2
+
+
 def settle_time(time, value, final, tolerance, after=-math.inf):
     """Last entry into final +- tolerance after a time; never settled is an error."""
     keep = time >= after
