@@ -18,8 +18,9 @@ vrst rst_n 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 20n 0 20.1n {vdd})
 ven enable 0 pwl(0 0 52n 0 52.1n {vdd} 1652n {vdd} 1652.1n 0 1852n 0 1852.1n {vdd})
 
 * sequencer and its drivers
-xseq clk rst_n enable pd_q discharge_q az_q azh_q latch_en_q ready_q sequencer_cosim
+xseq clk rst_n enable pd_q settle_q discharge_q az_q azh_q latch_en_q ready_q sequencer_cosim
 xpd pd_q 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
+xsettle settle_q 0 0 vdd vdd settle sky130_fd_sc_hd__buf_2
 xdischarge discharge_q 0 0 vdd vdd discharge sky130_fd_sc_hd__buf_2
 xaz az_q 0 0 vdd vdd az sky130_fd_sc_hd__buf_2
 xazh azh_q 0 0 vdd vdd azh sky130_fd_sc_hd__buf_2
@@ -29,10 +30,12 @@ xready ready_q 0 0 vdd vdd ready sky130_fd_sc_hd__buf_2
 * latch clock
 xclkb clk latch_en 0 0 vdd vdd clkb sky130_fd_sc_hd__nand2_1
 
-.save v(vdd) v(enable) v(clkb) v(pd) v(discharge) v(az) v(azh) v(latch_en) v(ready)
+.save v(vdd) v(enable) v(clkb) v(pd) v(settle) v(discharge) v(az) v(azh) v(latch_en) v(ready)
 * edges of the first row
 .meas tran t_enable when v(enable)={vdd/2} rise=1
 .meas tran t_pd_fall when v(pd)={vdd/2} fall=1
+.meas tran t_settle_rise when v(settle)={vdd/2} rise=1
+.meas tran t_settle_fall when v(settle)={vdd/2} fall=1
 .meas tran t_discharge_rise when v(discharge)={vdd/2} rise=1
 .meas tran t_discharge_fall when v(discharge)={vdd/2} fall=1
 .meas tran t_az_rise when v(az)={vdd/2} rise=1
@@ -41,6 +44,9 @@ xclkb clk latch_en 0 0 vdd vdd clkb sky130_fd_sc_hd__nand2_1
 .meas tran t_latch_en_rise when v(latch_en)={vdd/2} rise=1
 .meas tran t_ready_rise when v(ready)={vdd/2} rise=1
 .meas tran pd_fall_ns param={(t_pd_fall - t_enable) * 1e9}
+.meas tran settle_rise_ns param={(t_settle_rise - t_pd_fall) * 1e9}
+.meas tran settle_fall_ns param={(t_settle_fall - t_pd_fall) * 1e9}
+.meas tran settle_fall_before_az_ns param={(t_az_rise - t_settle_fall) * 1e9}
 .meas tran discharge_rise_ns param={(t_discharge_rise - t_pd_fall) * 1e9}
 .meas tran discharge_fall_ns param={(t_discharge_fall - t_pd_fall) * 1e9}
 .meas tran az_rise_ns param={(t_az_rise - t_pd_fall) * 1e9}

@@ -3,6 +3,7 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
+    parameter int SETTLE_CYCLES    = 60,
     parameter int BIAS_CYCLES      = 60,
     parameter int DISCHARGE_CYCLES = 2,
     parameter int AZ_OPEN          = 116,
@@ -13,6 +14,7 @@ module sequencer #(
     input  logic rst_n,
     input  logic enable,
     output logic pd,
+    output logic settle,
     output logic discharge,
     output logic az,
     output logic azh,
@@ -26,6 +28,11 @@ module sequencer #(
     logic [WIDTH-1:0] count;
     logic [WIDTH-1:0] step;
     logic latch_arm;
+
+    // Check that settle falls by the time az closes
+    if (SETTLE_CYCLES < 1 || SETTLE_CYCLES > AZ_CLOSE) begin : settle_range
+        $error("SETTLE_CYCLES must lie between 1 and AZ_CLOSE");
+    end
 
     // Count cycles of the row, holding at ready
     always_comb begin
@@ -42,6 +49,7 @@ module sequencer #(
         if (!rst_n) begin
             pd        <= 1'b1;
             count     <= '0;
+            settle    <= 1'b0;
             discharge <= 1'b0;
             az        <= 1'b0;
             azh       <= 1'b0;
@@ -50,6 +58,7 @@ module sequencer #(
         end else if (!enable) begin
             pd        <= 1'b1;
             count     <= '0;
+            settle    <= 1'b0;
             discharge <= 1'b0;
             az        <= 1'b0;
             azh       <= 1'b0;
@@ -58,6 +67,7 @@ module sequencer #(
         end else begin
             pd        <= 1'b0;
             count     <= step;
+            settle    <= step < WIDTH'(SETTLE_CYCLES);
             discharge <= step >= WIDTH'(BIAS_CYCLES) && step < WIDTH'(AZ_CLOSE);
             az        <= step >= WIDTH'(AZ_CLOSE) && step < WIDTH'(AZ_OPEN);
             azh       <= step >= WIDTH'(AZ_CLOSE) && step < WIDTH'(AZH_OPEN);

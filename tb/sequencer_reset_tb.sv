@@ -5,21 +5,21 @@
 module sequencer_reset_tb;
 
     localparam realtime PERIOD = 10.0;
-    localparam int OUTPUTS = 6;
+    localparam int OUTPUTS = 7;
 
     logic clk;
     logic rst_n;
     logic enable;
-    wire pd, discharge, az, azh, latch_en, ready;
+    wire pd, settle, discharge, az, azh, latch_en, ready;
 
-    string names [OUTPUTS] = '{"ready", "latch_en", "azh", "az", "discharge", "pd"};
+    string names [OUTPUTS] = '{"ready", "latch_en", "azh", "az", "discharge", "settle", "pd"};
     bit unknown [OUTPUTS];
     integer samples = 0;
     integer unknown_outputs;
 
     sequencer dut (
         .clk(clk), .rst_n(rst_n), .enable(enable),
-        .pd(pd), .discharge(discharge), .az(az), .azh(azh),
+        .pd(pd), .settle(settle), .discharge(discharge), .az(az), .azh(azh),
         .latch_en(latch_en), .ready(ready)
     );
 
@@ -35,7 +35,7 @@ module sequencer_reset_tb;
     // Mark each output that is ever x or z
     task automatic sample(input string when);
         logic [OUTPUTS-1:0] value;
-        value = {pd, discharge, az, azh, latch_en, ready};
+        value = {pd, settle, discharge, az, azh, latch_en, ready};
         samples++;
         for (int i = 0; i < OUTPUTS; i++) begin
             if (value[i] !== 1'b0 && value[i] !== 1'b1) begin

@@ -5,6 +5,7 @@
 module sequencer_tb;
 
     localparam realtime PERIOD = 10.0;
+    localparam int SETTLE_CYCLES = 60;
     localparam int BIAS_CYCLES = 60;
     localparam int AZ_CLOSE = 62;
     localparam int AZ_OPEN = 116;
@@ -14,20 +15,20 @@ module sequencer_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic enable = 1'b0;
-    wire pd, discharge, az, azh, latch_en, ready;
+    wire pd, settle, discharge, az, azh, latch_en, ready;
 
     integer failures = 0;
     integer row = 0;
     realtime row_start, row_drop;
 
-    realtime pd_fall, pd_rise, discharge_rise, discharge_fall;
+    realtime pd_fall, pd_rise, settle_rise, settle_fall, discharge_rise, discharge_fall;
     realtime az_rise, az_fall, azh_rise, azh_fall;
     realtime latch_en_rise, latch_en_fall, ready_rise, ready_fall;
-    integer pd_falls, discharge_rises, az_rises, azh_rises, latch_en_rises, ready_rises;
+    integer pd_falls, settle_rises, discharge_rises, az_rises, azh_rises, latch_en_rises, ready_rises;
 
     sequencer dut (
         .clk(clk), .rst_n(rst_n), .enable(enable),
-        .pd(pd), .discharge(discharge), .az(az), .azh(azh),
+        .pd(pd), .settle(settle), .discharge(discharge), .az(az), .azh(azh),
         .latch_en(latch_en), .ready(ready)
     );
 
@@ -36,6 +37,8 @@ module sequencer_tb;
     // Record every output edge
     always @(negedge pd) if (rst_n === 1'b1) begin pd_fall = $realtime; pd_falls++; end
     always @(posedge pd) pd_rise = $realtime;
+    always @(posedge settle) begin settle_rise = $realtime; settle_rises++; end
+    always @(negedge settle) settle_fall = $realtime;
     always @(posedge discharge) begin discharge_rise = $realtime; discharge_rises++; end
     always @(negedge discharge) discharge_fall = $realtime;
     always @(posedge az) begin az_rise = $realtime; az_rises++; end
@@ -52,6 +55,14 @@ module sequencer_tb;
         if (rst_n === 1'b1 && clk !== 1'b0) begin
             $display("FAIL row %0d: latch_en changed to %b while clk = %b at %0t",
                      row, latch_en, clk, $realtime);
+            failures++;
+        end
+    end
+
+    // Keep settle low while pd is asserted
+    always @(negedge clk) begin
+        if (pd !== 1'b0 && settle !== 1'b0) begin
+            $display("FAIL row %0d: settle %b while pd %b at %0t", row, settle, pd, $realtime);
             failures++;
         end
     end
@@ -76,10 +87,10 @@ module sequencer_tb;
     endtask
 
     task automatic check_power_down(input string when);
-        if (pd !== 1'b1 || discharge !== 1'b0 || az !== 1'b0 || azh !== 1'b0
+        if (pd !== 1'b1 || settle !== 1'b0 || discharge !== 1'b0 || az !== 1'b0 || azh !== 1'b0
             || latch_en !== 1'b0 || ready !== 1'b0)
-            fail($sformatf("not in power-down %s: pd %b discharge %b az %b azh %b latch_en %b ready %b",
-                           when, pd, discharge, az, azh, latch_en, ready));
+            fail($sformatf("not in power-down %s: pd %b settle %b discharge %b az %b azh %b latch_en %b ready %b",
+                           when, pd, settle, discharge, az, azh, latch_en, ready));
     endtask
 
     task automatic check_order(input string first, input realtime first_time,
@@ -92,7 +103,7 @@ module sequencer_tb;
     // Run one row of a number of cycles, then a gap of power-down cycles
     task automatic run_row(input integer cycles, input integer gap);
         row++;
-        pd_falls = 0; discharge_rises = 0; az_rises = 0; azh_rises = 0;
+        pd_falls = 0; settle_rises = 0; discharge_rises = 0; az_rises = 0; azh_rises = 0;
         latch_en_rises = 0; ready_rises = 0;
         $display("row %0d: %0d cycles, then %0d in power-down", row, cycles, gap);
 
@@ -112,8 +123,12 @@ module sequencer_tb;
         check_edge("pd fall", pd_fall, 0);
         if (pd !== 1'b1 || pd_rise != row_drop)
             fail("pd not asserted at the edge that saw enable low");
-        if (ready !== 1'b0 || az !== 1'b0 || azh !== 1'b0 || discharge !== 1'b0)
+        if (ready !== 1'b0 || az !== 1'b0 || azh !== 1'b0 || discharge !== 1'b0 || settle !== 1'b0)
             fail("outputs not cleared at the edge that saw enable low");
+
+        check_count("settle rose", settle_rises, 1);
+        check_edge("settle rise", settle_rise, 0);
+        check_edge("settle fall", settle_fall, cycles > SETTLE_CYCLES ? SETTLE_CYCLES : cycles);
 
         if (cycles > BIAS_CYCLES) begin
             check_count("discharge rose", discharge_rises, 1);
@@ -129,6 +144,7 @@ module sequencer_tb;
             check_edge("azh rise", azh_rise, AZ_CLOSE);
             check_edge("az fall", az_fall, cycles > AZ_OPEN ? AZ_OPEN : cycles);
             check_edge("azh fall", azh_fall, cycles > AZH_OPEN ? AZH_OPEN : cycles);
+            check_order("settle fall", settle_fall, "az rise", az_rise);
         end else begin
             check_count("az rose", az_rises, 0);
             check_count("azh rose", azh_rises, 0);
@@ -182,6 +198,7 @@ module sequencer_tb;
         run_row(90, 5);
         run_row(120, 3);
         run_row(61, 2);
+        run_row(40, 4);
         run_row(140, 10);
 
         $display("rows = %0d", row);
