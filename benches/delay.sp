@@ -21,6 +21,8 @@ vazh azh_source 0 pwl(0 0 600n 0 600.1n {vdd} 1259.5n {vdd} 1259.6n 0)
 xazhbuf azh_source vss vss vdd vdd azh sky130_fd_sc_hd__buf_2
 vpd pd_source 0 0
 xpdbuf pd_source vss vss vdd vdd pd sky130_fd_sc_hd__buf_2
+vsettle settle_source 0 pwl(0 {vdd} 580n {vdd} 580.1n 0)
+xsettlebuf settle_source vss vss vdd vdd settle sky130_fd_sc_hd__buf_2
 
 * column through the follower impedance
 vcol column_source 0 0.45
@@ -32,7 +34,7 @@ vramp ramp_source 0 pwl(0n 0.6 1300n 0.6 1311n 0.592 1501n 0.611 1512n 0.592 170
 rramp ramp_source ramp 1k
 
 * comparator and its next stage
-xdut col ramp az azh clkb pd q vbp vdd vss comparator
+xdut col ramp az azh clkb pd settle q vbp vdd vss comparator
 xqbuf q vss vss vdd vdd q_next sky130_fd_sc_hd__buf_2
 
 * record

@@ -2,11 +2,26 @@
 .include "preamp.spice"
 .include "strongarm.spice"
 
-.subckt comparator col ramp az azh clkb pd q vbp vdd vss
+.subckt comparator col ramp az azh clkb pd settle q vbp vdd vss
 
 * input capacitors, 14 um squares of 400 fF
-xccol col gcol sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcramp ramp gramp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* The top plate (first terminal) goes on the gate, because the met3 bottom plate
+* carries the larger substrate parasitic and belongs on the driven side.
+xccol gcol col sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcramp gramp ramp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* tail-bias hold
+* The tail gates follow vbp while settle is high and are then held on Chold_bias,
+* so the bias line's noise is frozen before az closes and cancels in the row.
+* Every device on vhold is off while held and has L of 0.5 um for leakage.
+xsettlen vbp settle vhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low vbp at ss
+xsettlep vbp settleb vhold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ high vbp at ff
+xsettleinvp settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for leakage
+xsettleinvn settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xholdpd vhold pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail off in power-down
+xpdinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for leakage
+xpdinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xcbias vhold vdd sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 250 fF, sized from its droop
 
 * auto-zero switches
 * L 0.5 holds the off leakage near 0.01 nA at ff, 105 C, far below the gcol droop limit.
@@ -24,7 +39,7 @@ xchold ref vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcout out vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * preamp and latch
-xpreamp gcol gramp mirror out vbp vdd vss preamp
+xpreamp gcol gramp mirror out vhold vdd vss preamp
 xlatch out ref clkb pd q vdd vss strongarm
 
 * wire load
@@ -34,4 +49,7 @@ cmirror mirror vss 3f
 cout out vss 3f
 cref ref vss 2f
 cazhb azhb vss 1f
+cvhold vhold vss 3f
+csettleb settleb vss 1f
+cpdb pdb vss 1f
 .ends comparator
