@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dryreset.toml
 BUILD := build/rtl
 
-.PHONY: all setup rtl conversion plots sequencer-bench test signoff clean
+.PHONY: all setup rtl conversion plots histograms sequencer-bench test signoff clean
 
 all: rtl
 
@@ -29,6 +29,20 @@ conversion: setup rtl
 plots:
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check matplotlib
 	PYTHONPATH=. $(PYTHON) scripts/plot_conversion.py
+
+# Run the model at every corner and draw its CDS histograms, with the comparator
+# figures of the last sign-off run
+HISTOGRAM_JOBS ?= 3
+HISTOGRAM_RUN ?= build/histograms/model
+HISTOGRAM_VALUES ?= build/signoff/dryreset/spec/values.csv
+HISTOGRAM_PAGE ?= doc/cds_histograms
+
+histograms: setup
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check matplotlib
+	test -f $(HISTOGRAM_VALUES) || { echo "histograms: no $(HISTOGRAM_VALUES), run make signoff first" >&2; exit 1; }
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff -j $(HISTOGRAM_JOBS) --out $(HISTOGRAM_RUN)
+	PYTHONPATH=. $(PYTHON) -m model.histograms --model-run $(HISTOGRAM_RUN) --values $(HISTOGRAM_VALUES) \
+		--table $(HISTOGRAM_PAGE).md --plot $(HISTOGRAM_PAGE).png
 
 sequencer-bench: rtl
 	$(PYTHON) scripts/sequencer_bench.py --check

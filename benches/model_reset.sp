@@ -49,6 +49,18 @@ let high_v_re = real(v(fd))
 let high_v_im = imag(v(fd))
 print high_i_re high_i_im high_v_re high_v_im
 
+* sweep for the reset pole
+* The pole can sit anywhere from below the follower's pole (a soft reset)
+* to the GHz range, so the whole band goes to a file for interpolation.
+ac dec @SWEEP_DECADE@ @SWEEP_START@ @SWEEP_STOP@
+let sweep_i_re = real(i(vsense))
+let sweep_i_im = imag(i(vsense))
+let sweep_v_re = real(v(fd))
+let sweep_v_im = imag(v(fd))
+set wr_singlescale
+set wr_vecnames
+wrdata @SWEEP@ sweep_i_re sweep_i_im sweep_v_re sweep_v_im
+
 * noise on fd, reset on
 noise v(fd) vreset dec 20 10 100g
 let noise_on_v = onoise_total

@@ -2,13 +2,11 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 
-from model.reset_noise import BOLTZMANN, capacitance, capacitive_current, reset_noise, ktc_noise
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from meas.spice import BenchError, check_cells, parse_figures, simulate, write_spiceinit
+from model.reset_noise import (BOLTZMANN, capacitance, capacitive_current, ktc_noise, reset_pole,
+                               sampled_reset_noise)
 
 CELLS = ("pixel3t", "column_load", "bias", "sky130_fd_sc_hd__buf_2")
 
@@ -16,43 +14,56 @@ CELLS = ("pixel3t", "column_load", "bias", "sky130_fd_sc_hd__buf_2")
 LOW_FREQUENCY = 100e3
 HIGH_FREQUENCY = 300e6
 
+SWEEP = "model_reset_sweep.data"
+SWEEP_START = 10
+SWEEP_STOP = 100e9
+SWEEP_DECADE = 20
+SWEEP_COLUMNS = ["frequency", "sweep_i_re", "sweep_i_im", "sweep_v_re", "sweep_v_im"]
+
 STEP = 1e-3
 STEP_WINDOW = 5
 SETTLE = 1e-6
 
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-set numdgt=10
-"""
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
-
-
-class BenchError(Exception):
-    pass
-
-
-def parse_figures(text, names):
-    """Named values from an ngspice log, as printed by print or meas; every name must be there."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1).lower()] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"ngspice output lacks {', '.join(missing)}")
-    values = {name: found[name] for name in names}
-    for name, value in values.items():
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not finite")
-    return values
-
 
 def phasor(values, prefix):
     return complex(values[f"{prefix}_re"], values[f"{prefix}_im"])
+
+
+def read_sweep(path):
+    """Frequencies and fd admittances of the reset-on sweep, as written by wrdata."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise BenchError(f"no reset-on sweep: {error}") from error
+    if not lines or [name.lower() for name in lines[0]] != SWEEP_COLUMNS:
+        raise BenchError(f"{path}: header is not {' '.join(SWEEP_COLUMNS)}")
+    points = round(SWEEP_DECADE * math.log10(SWEEP_STOP / SWEEP_START)) + 1
+    if len(lines) - 1 != points:
+        raise BenchError(f"{path}: {len(lines) - 1} points where the sweep has {points}")
+
+    # read each point
+    frequencies = []
+    admittances = []
+    for number, fields in enumerate(lines[1:], start=2):
+        try:
+            frequency, current_re, current_im, voltage_re, voltage_im = (float(field) for field in fields)
+        except ValueError:
+            raise BenchError(f"{path}, line {number}: not five numbers") from None
+        values = (frequency, current_re, current_im, voltage_re, voltage_im)
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path}, line {number}: a value is not finite")
+        voltage = complex(voltage_re, voltage_im)
+        if voltage == 0:
+            raise BenchError(f"{path}, line {number}: no AC voltage on fd")
+        frequencies.append(frequency)
+        admittances.append(complex(current_re, current_im) / voltage)
+
+    # check both ends
+    start, stop = frequencies[0], frequencies[-1]
+    if not (math.isclose(start, SWEEP_START, rel_tol=1e-6) and math.isclose(stop, SWEEP_STOP, rel_tol=1e-6)):
+        raise BenchError(f"{path}: sweep runs from {start:g} to {stop:g} Hz")
+    return frequencies, admittances
 
 
 def node_capacitance(frequency, values, band):
@@ -64,49 +75,12 @@ def node_capacitance(frequency, values, band):
     return capacitance(frequency, capacitive_current(current, voltage), voltage)
 
 
-def fill(template, tokens):
-    with open(os.path.join(ROOT, "benches", template)) as handle:
-        text = handle.read()
-    for token, value in tokens.items():
-        text = text.replace(f"@{token}@", str(value))
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise BenchError(f"{template}: tokens left unfilled: {', '.join(sorted(set(left)))}")
-    return text
-
-
-def simulate(folder, name, template, tokens, names):
-    """Write a deck into the run folder, run ngspice on it and read its figures."""
-    deck = os.path.join(folder, f"{name}.sp")
-    log = os.path.join(folder, f"{name}.log")
-    with open(deck, "w") as handle:
-        handle.write(fill(template, tokens))
-    print(f"running {name}", file=sys.stderr)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    with open(log, "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lower().startswith("error")]
-    if errors:
-        raise BenchError(f"{name}: {errors[0]}")
-    return parse_figures(result.stdout, names)
-
-
-def check_netlist(path):
-    with open(path) as handle:
-        text = handle.read().lower()
-    missing = [cell for cell in CELLS if not re.search(rf"^\.subckt\s+{cell}\s", text, re.M)]
-    if missing:
-        raise BenchError(f"{path} lacks {', '.join(missing)}; the bench needs cell = {list(CELLS)}")
-
-
-def extract(reset, read, release, temperature):
+def extract(reset, read, release, sweep, temperature):
     """Pixel capacitances, gain, excess factor and both noise figures from the three runs.
 
     With reset off, fd sees C1 + (1 - Av) C2 while the follower tracks, and C1 + C2
     once the column is held. With reset on and the column held, it sees C1 + C2 + dC.
+    The noise charge is sampled on the reset-on C(f) at the reset pole.
     """
     c_read = node_capacitance(LOW_FREQUENCY, read, "low")
     c_held = node_capacitance(HIGH_FREQUENCY, read, "high")
@@ -123,23 +97,34 @@ def extract(reset, read, release, temperature):
     if c1 <= 0 or c2 <= 0:
         raise BenchError(f"C1 {c1:g} F and C2 {c2:g} F must both be positive")
 
+    # reset pole and the capacitance the charge is sampled on
+    # The conductance is taken at the first sweep point, far below both poles, because
+    # near the follower's pole the bootstrapped gate adds a negative real part.
+    frequencies, admittances = sweep
+    try:
+        pole, c_reset = reset_pole(frequencies, admittances, admittances[0].real)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+
     # excess factor from the reset-on noise
     noise_on = reset["noise_on_v"]
     if noise_on <= 0:
         raise BenchError(f"reset-on noise {noise_on:g} V is not positive")
-    rho = noise_on ** 2 * c_on / (BOLTZMANN * temperature)
+    rho = noise_on ** 2 * c_reset / (BOLTZMANN * temperature)
 
     # redistribution gain from the release transient
     if abs(release["step_before_v"]) < 0.1 * STEP:
         raise BenchError(f"fd moved {release['step_before_v']:g} V for a {STEP:g} V step before release")
     gain = release["step_after_v"] / release["step_before_v"]
 
-    model = reset_noise(c1, c2, av, dc, rho, temperature)
+    model = sampled_reset_noise(c_reset, c1, c2, av, rho, temperature)
     transistor = noise_on * gain
     return {"C1_ff": c1 * 1e15,
             "C2_ff": c2 * 1e15,
             "dC_ff": dc * 1e15,
             "c_on_tracking_ff": c_on_tracking * 1e15,
+            "reset_pole_mhz": pole * 1e-6,
+            "c_reset_ff": c_reset * 1e15,
             "av": av,
             "rho": rho,
             "redistribution_gain": gain,
@@ -152,7 +137,11 @@ def extract(reset, read, release, temperature):
 
 
 def reset_time_constant(reset):
-    """fd against the reset switch conductance, column held."""
+    """fd against the reset switch conductance, column held.
+
+    This is the longer of the two time constants, so the release bench uses it for
+    its step window.
+    """
     current = phasor(reset, "low_i")
     voltage = phasor(reset, "low_v")
     conductance = (current / voltage).real
@@ -162,15 +151,20 @@ def reset_time_constant(reset):
 
 
 def run(folder, header, netlist, temperature):
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
-    check_netlist(netlist)
+    write_spiceinit(folder)
+    check_cells(netlist, CELLS)
     common = {"HEADER": header, "NETLIST": netlist, "LOW": LOW_FREQUENCY, "HIGH": HIGH_FREQUENCY}
     band = ["i_re", "i_im", "v_re", "v_im"]
 
     # reset on
-    reset = simulate(folder, "model_reset", "model_reset.sp", common,
+    sweep_path = os.path.join(folder, SWEEP)
+    if os.path.exists(sweep_path):
+        os.remove(sweep_path)
+    sweep_tokens = {"SWEEP": SWEEP, "SWEEP_START": f"{SWEEP_START:g}", "SWEEP_STOP": f"{SWEEP_STOP:g}",
+                    "SWEEP_DECADE": SWEEP_DECADE}
+    reset = simulate(folder, "model_reset", "model_reset.sp", {**common, **sweep_tokens},
                      ["fd_reset_v", "noise_on_v"] + [f"{side}_{name}" for side in ("low", "high") for name in band])
+    sweep = read_sweep(sweep_path)
     tau = reset_time_constant(reset)
     print(f"reset time constant {tau * 1e9:.3g} ns", file=sys.stderr)
 
@@ -190,7 +184,7 @@ def run(folder, header, netlist, temperature):
                     {**common, "FD_LEVEL": f"{release['fd_release_v']:.6f}"},
                     ["fd_read_v", "low_col_re", "low_col_im"]
                     + [f"{side}_{name}" for side in ("low", "high") for name in band])
-    return extract(reset, read, release, temperature)
+    return extract(reset, read, release, sweep, temperature)
 
 
 def main():

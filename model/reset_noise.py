@@ -37,14 +37,55 @@ def reset_noise(c1, c2, av, dc, rho, temperature):
     return math.sqrt(sampled_charge_variance(c1, c2, dc, rho, temperature)) / read_capacitance(c1, c2, av)
 
 
+def sampled_reset_noise(c_reset, c1, c2, av, rho, temperature):
+    """Reset noise when the charge is sampled on c_reset, the reset-on C(f) at the reset pole."""
+    return math.sqrt(rho * BOLTZMANN * temperature * c_reset) / read_capacitance(c1, c2, av)
+
+
+def reset_pole(frequencies, admittances, conductance):
+    """Pole of the reset switch on fd, and the capacitive part of fd there.
+
+    The pole is where 2 pi f C(f) meets the switch conductance. Below the follower's
+    pole fd sees C1 + (1 - Av) C2 + dC, above it C1 + C2 + dC, so a soft reset with its
+    pole below the follower's samples its charge on the smaller value.
+    """
+    if not conductance > 0:
+        raise ValueError(f"reset switch conductance {conductance:g} S is not positive")
+    if len(frequencies) < 2 or len(frequencies) != len(admittances):
+        raise ValueError(f"{len(frequencies)} frequencies for {len(admittances)} admittances")
+
+    # walk up the sweep to the first crossing
+    previous = None
+    for frequency, admittance in zip(frequencies, admittances):
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise ValueError(f"sweep frequency {frequency} is not positive")
+        if previous is not None and frequency <= previous[0]:
+            raise ValueError(f"sweep frequency {frequency:g} Hz does not rise")
+        node = complex(admittance).imag / (2 * math.pi * frequency)
+        if not (math.isfinite(node) and node > 0):
+            raise ValueError(f"capacitive part {node:g} F at {frequency:g} Hz is not positive")
+        if previous is not None:
+            low_frequency, low_node = previous
+            low = 2 * math.pi * low_frequency * low_node
+            high = 2 * math.pi * frequency * node
+            if low <= conductance <= high:
+                share = math.log(conductance / low) / math.log(high / low) if high > low else 0.0
+                pole = math.exp(math.log(low_frequency) + share * math.log(frequency / low_frequency))
+                return pole, low_node + share * (node - low_node)
+        elif 2 * math.pi * frequency * node > conductance:
+            raise ValueError(f"reset pole lies below the sweep, which starts at {frequency:g} Hz")
+        previous = (frequency, node)
+    raise ValueError(f"reset pole lies above the sweep, which ends at {previous[0]:g} Hz")
+
+
 def ktc_noise(c1, c2, av, temperature):
     """kT/C noise on the read capacitance alone."""
     return math.sqrt(BOLTZMANN * temperature / read_capacitance(c1, c2, av))
 
 
-def cds_histogram(reset_sigma, comparator_sigma, offset, delay, signal=0.1, ramp_slope=1e5,
-                  clock=100e6, count=200_000, seed=1):
-    """Mean and sigma, in ramp steps, of double-sampled codes from a single-slope conversion.
+def cds_codes(reset_sigma, comparator_sigma, offset, delay, signal=0.1, ramp_slope=1e5,
+              clock=100e6, count=200_000, seed=1):
+    """Double-sampled codes, in ramp steps, of a single-slope conversion of each level.
 
     Each conversion counts clocks until the ramp, plus the comparator offset and noise,
     passes the level, and the latch decides a delay later. The reset level is converted
@@ -63,5 +104,12 @@ def cds_histogram(reset_sigma, comparator_sigma, offset, delay, signal=0.1, ramp
         threshold = level + offset + generator.normal(0.0, comparator_sigma, count)
         return numpy.floor((threshold / ramp_slope + delay) * clock)
 
-    codes = convert(signal_level) - convert(reset_level)
+    return convert(signal_level) - convert(reset_level)
+
+
+def cds_histogram(reset_sigma, comparator_sigma, offset, delay, signal=0.1, ramp_slope=1e5,
+                  clock=100e6, count=200_000, seed=1):
+    """Mean and sigma, in ramp steps, of double-sampled codes from a single-slope conversion."""
+    codes = cds_codes(reset_sigma, comparator_sigma, offset, delay, signal=signal,
+                      ramp_slope=ramp_slope, clock=clock, count=count, seed=seed)
     return float(numpy.mean(codes)), float(numpy.std(codes))
