@@ -11,7 +11,7 @@ xccol gcol col sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcramp gramp ramp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * tail-bias hold
-* The tail gates follow vbp while settle is high and are then held on Chold_bias,
+* The tail gates follow vbp while settle is high and are then held on xcbias,
 * so the bias line's noise is frozen before az closes and cancels in the row.
 * Every device on vhold is off while held and has L of 0.5 um for leakage.
 xsettlen vbp settle vhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low vbp at ss
@@ -25,10 +25,13 @@ xcbias vhold vdd sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 250 fF, sized from i
 
 * auto-zero switches
 * L 0.5 holds the off leakage near 0.01 nA at ff, 105 C, far below the gcol droop limit.
-xazcol gcol az out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xazramp gramp az mirror vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xazcol
+xazcol gcol az out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ its Ron with Ccol sets the second pole
+xazramp gramp az mirror vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xazcol
 
-* output hold, Chold and Cout as a matched pair of 50 fF
+
+* output hold, Chold of 50 fF and Cout beside it
+* Cout is smaller than Chold by about the pair's and the sink's drain capacitance,
+* so that out and ref carry nearly equal totals and take the latch's kickback alike.
 * The shorted dummy, half of xazh, takes back the channel charge that xazh
 * leaves on Chold. xazh is twice the minimum width so that the dummy can be minimum.
 xazh out azh ref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the dummy
@@ -36,7 +39,7 @@ xazhdummy ref azhb ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xazhinvp azhb azh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for leakage
 xazhinvn azhb azh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xchold ref vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcout out vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcout out vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 37 fF, out's total near ref's
 
 * preamp and latch
 xpreamp gcol gramp mirror out vhold vdd vss preamp
