@@ -12,18 +12,18 @@ dryreset active power during a conversion
 * pixel at its reset level
 vrstsrc rstsrc 0 pwl(0 0 20n 0 20.1n {vdd} 100n {vdd} 100.1n 0)
 xrst rstsrc 0 0 vbench vbench rst sky130_fd_sc_hd__buf_2
-vrampsrc rampsrc 0 pwl(0 {ramp0} {row1+1285n} {ramp0} {row1+1286n} {ramp0-8m}
-+ {row1+1305n} {ramp0-8m} {row1+1785n} {ramp0-8m+slope*480n})
+vrampsrc rampsrc 0 pwl(0 {ramp0} {row1+1485n} {ramp0} {row1+1486n} {ramp0-8m}
++ {row1+1505n} {ramp0-8m} {row1+1985n} {ramp0-8m+slope*480n})
 venable enable 0 pwl(0 0 {row1-4n} 0 {row1-3.9n} {vdd})
 
-.tran 100p {row1+1.79u}
+.tran 100p {row1+1.99u}
 .save i(vdd) v(vdd)
 
 .control
 run
 * average over the 48 ramp periods
 let supply = v(vdd) * i(vdd)
-let start = 1.305u + 0.105u
+let start = 1.505u + 0.105u
 let stop = start + 480n
 meas tran pavg avg supply from=$&start to=$&stop
 let power = -pavg * 1e6

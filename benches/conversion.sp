@@ -5,7 +5,7 @@ dryreset whole-circuit conversion, two rows back to back
 * Row starts are the clock edges at which the sequencer first sees enable.
 * Each row converts its signal level with the first ramp, resets the pixel
 * and converts the reset level with the second ramp.
-.param row1=1.505u row2=7.405u
+.param row1=1.505u row2=7.605u
 .param window1=2560n window2=1200n
 .param slope=1e5
 .param ramp0=0.6
@@ -15,40 +15,40 @@ dryreset whole-circuit conversion, two rows back to back
 
 * pixel reset through a kit buffer
 vrstsrc rstsrc 0 pwl(0 0 50n 0 50.1n {vdd} 1.05u {vdd} 1.0501u 0
-+ {row1+1800n} 0 {row1+1800.1n} {vdd} {row1+2800n} {vdd} {row1+2800.1n} 0
-+ {row2+1800n} 0 {row2+1800.1n} {vdd} {row2+2800n} {vdd} {row2+2800.1n} 0)
++ {row1+2000n} 0 {row1+2000.1n} {vdd} {row1+3000n} {vdd} {row1+3000.1n} 0
++ {row2+2000n} 0 {row2+2000.1n} {vdd} {row2+3000n} {vdd} {row2+3000.1n} 0)
 xrst rstsrc 0 0 vbench vbench rst sky130_fd_sc_hd__buf_2
 
 * exposure
 * Light falls only between the conversions, so each level holds while it is converted.
 iphoto fd 0 pwl(0 0 1.1u 0 1.101u {iph1} 1.4u {iph1} 1.401u 0
-+ 7.06u 0 7.061u {iph2} 7.3u {iph2} 7.301u 0)
++ 7.26u 0 7.261u {iph2} 7.5u {iph2} 7.501u 0)
 
 * ramp
 * It steps 8 mV below the zeroed level once azh has opened, rises through the
 * signal window, returns, and does the same for the reset window.
 vrampsrc rampsrc 0 pwl(0 {ramp0}
-+ {row1+1285n} {ramp0} {row1+1286n} {ramp0-8m} {row1+1305n} {ramp0-8m}
-+ {row1+1785n} {ramp0-8m+slope*480n} {row1+1795n} {ramp0}
-+ {row1+2900n} {ramp0} {row1+2901n} {ramp0-8m} {row1+2955n} {ramp0-8m}
-+ {row1+2955n+window1} {ramp0-8m+slope*window1} {row1+2965n+window1} {ramp0}
-+ {row2+1285n} {ramp0} {row2+1286n} {ramp0-8m} {row2+1305n} {ramp0-8m}
-+ {row2+1785n} {ramp0-8m+slope*480n} {row2+1795n} {ramp0}
-+ {row2+2900n} {ramp0} {row2+2901n} {ramp0-8m} {row2+2955n} {ramp0-8m}
-+ {row2+2955n+window2} {ramp0-8m+slope*window2} {row2+2965n+window2} {ramp0})
++ {row1+1485n} {ramp0} {row1+1486n} {ramp0-8m} {row1+1505n} {ramp0-8m}
++ {row1+1985n} {ramp0-8m+slope*480n} {row1+1995n} {ramp0}
++ {row1+3100n} {ramp0} {row1+3101n} {ramp0-8m} {row1+3155n} {ramp0-8m}
++ {row1+3155n+window1} {ramp0-8m+slope*window1} {row1+3165n+window1} {ramp0}
++ {row2+1485n} {ramp0} {row2+1486n} {ramp0-8m} {row2+1505n} {ramp0-8m}
++ {row2+1985n} {ramp0-8m+slope*480n} {row2+1995n} {ramp0}
++ {row2+3100n} {ramp0} {row2+3101n} {ramp0-8m} {row2+3155n} {ramp0-8m}
++ {row2+3155n+window2} {ramp0-8m+slope*window2} {row2+3165n+window2} {ramp0})
 
 * counter enable, high while a ramp rises
 vcount count 0 pwl(0 0
-+ {row1+1305n} 0 {row1+1305.1n} {vdd} {row1+1785n} {vdd} {row1+1785.1n} 0
-+ {row1+2955n} 0 {row1+2955.1n} {vdd} {row1+2955n+window1} {vdd} {row1+2955.1n+window1} 0
-+ {row2+1305n} 0 {row2+1305.1n} {vdd} {row2+1785n} {vdd} {row2+1785.1n} 0
-+ {row2+2955n} 0 {row2+2955.1n} {vdd} {row2+2955n+window2} {vdd} {row2+2955.1n+window2} 0)
++ {row1+1505n} 0 {row1+1505.1n} {vdd} {row1+1985n} {vdd} {row1+1985.1n} 0
++ {row1+3155n} 0 {row1+3155.1n} {vdd} {row1+3155n+window1} {vdd} {row1+3155.1n+window1} 0
++ {row2+1505n} 0 {row2+1505.1n} {vdd} {row2+1985n} {vdd} {row2+1985.1n} 0
++ {row2+3155n} 0 {row2+3155.1n} {vdd} {row2+3155n+window2} {vdd} {row2+3155.1n+window2} 0)
 
 * enable
-venable enable 0 pwl(0 0 {row1-4n} 0 {row1-3.9n} {vdd} 7.03u {vdd} 7.0301u 0
+venable enable 0 pwl(0 0 {row1-4n} 0 {row1-3.9n} {vdd} 7.23u {vdd} 7.2301u 0
 + {row2-4n} 0 {row2-3.9n} {vdd})
 
-.tran 100p 11.6u
+.tran 100p 12u
 .save v(clk) v(count) v(rampsrc) v(xdut.col) v(qout) v(ready) v(xdut.az) v(xdut.clkb) v(xdut.pd) v(fd)
 
 .control

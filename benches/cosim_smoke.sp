@@ -46,7 +46,7 @@ xclkb clk latch_en 0 0 vdd vdd clkb sky130_fd_sc_hd__nand2_1
 .meas tran pd_fall_ns param={(t_pd_fall - t_enable) * 1e9}
 .meas tran settle_rise_ns param={(t_settle_rise - t_pd_fall) * 1e9}
 .meas tran settle_fall_ns param={(t_settle_fall - t_pd_fall) * 1e9}
-.meas tran settle_fall_before_az_ns param={(t_az_rise - t_settle_fall) * 1e9}
+.meas tran settle_fall_before_az_open_ns param={(t_az_fall - t_settle_fall) * 1e9}
 .meas tran discharge_rise_ns param={(t_discharge_rise - t_pd_fall) * 1e9}
 .meas tran discharge_fall_ns param={(t_discharge_fall - t_pd_fall) * 1e9}
 .meas tran az_rise_ns param={(t_az_rise - t_pd_fall) * 1e9}
@@ -69,7 +69,7 @@ xclkb clk latch_en 0 0 vdd vdd clkb sky130_fd_sc_hd__nand2_1
 
 * Run exactly once, because a VVP simulation can't be started twice and batch
 * ngspice runs a deck with .meas lines again after its control block
-tran 50p 3.25u
+tran 50p 3.6u
 
 * Count clkb falls unless latch_en was high 2 ns before, so that a latch_en
 * rising while clk is high counts too

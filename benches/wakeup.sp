@@ -16,13 +16,21 @@ xrst rstsrc 0 0 vbench vbench rst sky130_fd_sc_hd__buf_2
 iphoto fd 0 pwl(0 0 1.1u 0 1.101u {iph1} 1.4u {iph1} 1.401u 0)
 
 * ramp steps 10 mV above the zeroed level once azh has opened
-vrampsrc rampsrc 0 pwl(0 {ramp0} {row1+1285n} {ramp0} {row1+1286n} {ramp0+10m})
+vrampsrc rampsrc 0 pwl(0 {ramp0} {row1+1485n} {ramp0} {row1+1486n} {ramp0+10m})
 
 * enable
 venable enable 0 pwl(0 0 {row1-4n} 0 {row1-3.9n} {vdd})
 
+* tail replicas, one on the held node and one on the bias line
+* Small units of the tail's own length, so that they load vhold and vbp little.
+* Their currents compare the held tail with the settled bias without device names.
+xreplicahold replica_hold xdut.xcomparator.vhold vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+vreplicahold replica_hold 0 0.6
+xreplicabias replica_bias xdut.vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+vreplicabias replica_bias 0 0.6
+
 .tran 100p {row1+2.6u}
-.save v(xdut.pd) v(xdut.az) v(xdut.azh) v(qout) v(xdut.col) v(vdd)
+.save v(xdut.pd) v(xdut.settle) v(xdut.az) v(xdut.azh) v(qout) v(xdut.col) v(vdd) i(vreplicahold) i(vreplicabias)
 
 .control
 set wr_singlescale
@@ -33,6 +41,9 @@ let az = v(xdut.az)
 let azh = v(xdut.azh)
 let q = v(qout)
 let col = v(xdut.col)
-wrdata wakeup.txt pd az azh q col v(vdd)
+let settle = v(xdut.settle)
+let tail_hold = i(vreplicahold)
+let tail_bias = i(vreplicabias)
+wrdata wakeup.txt pd settle az azh q col tail_hold tail_bias v(vdd)
 .endc
 .end

@@ -4,12 +4,14 @@ import numpy
 
 from meas.waves import MeasureError, crossings, first_crossing, main, read_table, settle_time, value_at
 
-VECTORS = ["pd", "az", "azh", "q", "col"]
+VECTORS = ["pd", "settle", "az", "azh", "q", "col", "tail_hold", "tail_bias"]
 
 # the column must sit within this of its final level
 COLUMN_BAND = 1e-3
 # the final level is a straight line fitted over this last stretch of the record
 FINAL_SPAN = 300e-9
+# az stores the column as its edge starts, read this long before the edge's midpoint
+SAMPLE_LEAD = 1e-9
 
 
 def measure_table(table, threshold):
@@ -23,22 +25,38 @@ def measure_table(table, threshold):
 
     # Dark current on fd makes the column drift slowly when hot, so the final
     # level is the line that the column follows at the end, not a constant.
-    tail = time > time[-1] - FINAL_SPAN
-    if numpy.count_nonzero(tail) < 3:
+    end = time > time[-1] - FINAL_SPAN
+    if numpy.count_nonzero(end) < 3:
         raise MeasureError("record too short for a final column level")
-    drift, offset = numpy.polyfit(time[tail], table["col"][tail], 1)
+    drift, offset = numpy.polyfit(time[end], table["col"][end], 1)
     error = table["col"] - (drift * time + offset)
     settled = settle_time(time, error, 0.0, COLUMN_BAND, after=release)
     if settled > time[-1] - FINAL_SPAN:
         raise MeasureError("column settles only in the last stretch of the record")
+
+    # Read the held tail when az opens, where the zero is stored and the discharge
+    # pulse has long passed, against the bias line's replica at the end of the record.
+    # The az edge couples a spike of about 1 mV into the column for a few ns, which
+    # is the switch's own feedthrough and not settling, so both are read just before it.
+    settle_open = first_crossing(time, table["settle"], threshold, -1, after=release)
+    if settle_open > az_open:
+        raise MeasureError("settle opens after az opens")
+    held = value_at(time, table["tail_hold"], az_open - SAMPLE_LEAD)
+    settled_tail = float(numpy.mean(table["tail_bias"][end]))
+    if settled_tail <= 0:
+        raise MeasureError("no current in the bias line's replica")
+    droop = value_at(time, table["tail_hold"], time[-1]) / held - 1
 
     return [
         ("wake_us", (max(decided, settled) - release) * 1e6),
         ("decision_us", (decided - release) * 1e6),
         ("column_settled_us", (settled - release) * 1e6),
         ("az_open_us", (az_open - release) * 1e6),
-        ("column_error_at_az_mv", abs(value_at(time, error, az_open)) * 1e3),
+        ("column_error_at_az_mv", abs(value_at(time, error, az_open - SAMPLE_LEAD)) * 1e3),
         ("column_drift_mv_per_us", drift * 1e-3),
+        ("settle_open_us", (settle_open - release) * 1e6),
+        ("tail_hold_error_pct", 100 * (held / settled_tail - 1)),
+        ("tail_droop_pct", 100 * droop),
     ]
 
 

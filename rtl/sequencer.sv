@@ -3,12 +3,12 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int SETTLE_CYCLES    = 60,
-    parameter int BIAS_CYCLES      = 60,
+    parameter int SETTLE_CYCLES    = 90,
+    parameter int BIAS_CYCLES      = 80,
     parameter int DISCHARGE_CYCLES = 2,
-    parameter int AZ_OPEN          = 116,
-    parameter int AZH_OPEN         = 128,
-    parameter int READY            = 130
+    parameter int AZ_OPEN          = 136,
+    parameter int AZH_OPEN         = 148,
+    parameter int READY            = 150
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -29,9 +29,9 @@ module sequencer #(
     logic [WIDTH-1:0] step;
     logic latch_arm;
 
-    // Check that settle falls by the time az closes
-    if (SETTLE_CYCLES < 1 || SETTLE_CYCLES > AZ_CLOSE) begin : settle_range
-        $error("SETTLE_CYCLES must lie between 1 and AZ_CLOSE");
+    // Check that settle falls before az opens
+    if (SETTLE_CYCLES < 1 || SETTLE_CYCLES >= AZ_OPEN) begin : settle_range
+        $error("SETTLE_CYCLES must lie between 1 and AZ_OPEN - 1");
     end
 
     // Count cycles of the row, holding at ready

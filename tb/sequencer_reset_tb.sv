@@ -68,7 +68,7 @@ module sequencer_reset_tb;
         // Release reset and run a whole row
         @(negedge clk);
         rst_n = 1'b1;
-        watch(150, "after reset in a row");
+        watch(170, "after reset in a row");
 
         // Assert reset between clock edges in the middle of a row
         #2 rst_n = 1'b0;
@@ -76,7 +76,7 @@ module sequencer_reset_tb;
         watch(3, "in reset mid-row");
         @(negedge clk);
         rst_n = 1'b1;
-        watch(150, "after the second reset");
+        watch(170, "after the second reset");
 
         // Drop enable and stay in power-down
         @(negedge clk);

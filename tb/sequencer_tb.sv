@@ -5,12 +5,12 @@
 module sequencer_tb;
 
     localparam realtime PERIOD = 10.0;
-    localparam int SETTLE_CYCLES = 60;
-    localparam int BIAS_CYCLES = 60;
-    localparam int AZ_CLOSE = 62;
-    localparam int AZ_OPEN = 116;
-    localparam int AZH_OPEN = 128;
-    localparam int READY = 130;
+    localparam int SETTLE_CYCLES = 90;
+    localparam int BIAS_CYCLES = 80;
+    localparam int AZ_CLOSE = 82;
+    localparam int AZ_OPEN = 136;
+    localparam int AZH_OPEN = 148;
+    localparam int READY = 150;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -144,7 +144,8 @@ module sequencer_tb;
             check_edge("azh rise", azh_rise, AZ_CLOSE);
             check_edge("az fall", az_fall, cycles > AZ_OPEN ? AZ_OPEN : cycles);
             check_edge("azh fall", azh_fall, cycles > AZH_OPEN ? AZH_OPEN : cycles);
-            check_order("settle fall", settle_fall, "az rise", az_rise);
+            if (cycles > SETTLE_CYCLES)
+                check_order("settle fall", settle_fall, "az fall", az_fall);
         end else begin
             check_count("az rose", az_rises, 0);
             check_count("azh rose", azh_rises, 0);
@@ -193,13 +194,13 @@ module sequencer_tb;
         end
 
         // Run two full rows back to back, then rows cut short
-        run_row(160, 20);
-        run_row(160, 1);
+        run_row(180, 20);
+        run_row(180, 1);
         run_row(90, 5);
-        run_row(120, 3);
-        run_row(61, 2);
+        run_row(140, 3);
+        run_row(81, 2);
         run_row(40, 4);
-        run_row(140, 10);
+        run_row(160, 10);
 
         $display("rows = %0d", row);
         $display("failures = %0d", failures);

@@ -14,8 +14,8 @@ from sequencer_bench import BenchError, parse_figure  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 SMOKE_DECK = ROOT / "benches" / "cosim_smoke.sp"
-EDGES = ("t_pd_fall", "t_settle_rise", "t_settle_fall", "t_az_rise")
-SETTLE_FIGURES = ("settle_rise_ns", "settle_fall_ns", "settle_fall_before_az_ns")
+EDGES = ("t_pd_fall", "t_settle_rise", "t_settle_fall", "t_az_fall")
+SETTLE_FIGURES = ("settle_rise_ns", "settle_fall_ns", "settle_fall_before_az_open_ns")
 
 GOOD = """sequencer bench starting
 row 1: 160 cycles, then 20 in power-down
@@ -119,7 +119,7 @@ def measure_settle(case, directory):
     deck = directory / "settle.sp"
     sources = (CASES / case / "sources.sp").read_text()
     deck.write_text("\n".join(["settle edges", ".param vdd=1.8", sources, *settle_measures(),
-                               ".tran 1n 1u", ".end"]) + "\n")
+                               ".tran 1n 1.5u", ".end"]) + "\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, capture_output=True,
                             text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -133,19 +133,19 @@ def measure_settle(case, directory):
 
 
 def test_settle_edges(tmp_path):
-    print("checking settle 0.5 ns after pd and 20 ns ahead of az")
+    print("checking settle 0.5 ns after pd and 460 ns ahead of az opening")
     printed = measure_settle("settle_edges", tmp_path)
     assert float(printed["settle_rise_ns"]) == pytest.approx(0.5, abs=0.01)
-    assert float(printed["settle_fall_ns"]) == pytest.approx(600, abs=0.01)
-    assert float(printed["settle_fall_before_az_ns"]) == pytest.approx(20, abs=0.01)
+    assert float(printed["settle_fall_ns"]) == pytest.approx(700, abs=0.01)
+    assert float(printed["settle_fall_before_az_open_ns"]) == pytest.approx(460, abs=0.01)
 
 
 def test_settle_late(tmp_path):
-    print("checking settle ahead of pd and 10 ns after az")
+    print("checking settle ahead of pd and 10 ns after az opens")
     printed = measure_settle("settle_late", tmp_path)
     assert float(printed["settle_rise_ns"]) == pytest.approx(-0.3, abs=0.01)
-    assert float(printed["settle_fall_ns"]) == pytest.approx(630, abs=0.01)
-    assert float(printed["settle_fall_before_az_ns"]) == pytest.approx(-10, abs=0.01)
+    assert float(printed["settle_fall_ns"]) == pytest.approx(1170, abs=0.01)
+    assert float(printed["settle_fall_before_az_open_ns"]) == pytest.approx(-10, abs=0.01)
 
 
 def test_settle_stuck(tmp_path):
@@ -153,4 +153,4 @@ def test_settle_stuck(tmp_path):
     printed = measure_settle("settle_stuck", tmp_path)
     assert float(printed["settle_rise_ns"]) == pytest.approx(0.5, abs=0.01)
     assert printed["settle_fall_ns"] == "failed"
-    assert printed["settle_fall_before_az_ns"] == "failed"
+    assert printed["settle_fall_before_az_open_ns"] == "failed"

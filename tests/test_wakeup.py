@@ -13,13 +13,20 @@ def logic(time, start, end=numpy.inf):
     return numpy.where((time >= start) & (time < end), VDD, 0.0)
 
 
-def case(settle=0.9e-6, decide=1.31e-6, release=0.2e-6):
+def case(settle=0.9e-6, decide=1.31e-6, release=0.2e-6, held=27.5e-6, bias=28e-6):
     time = numpy.arange(0, 2.6e-6, 1e-9)
     # column enters the 1 mV band at exactly settle after the release
     column = numpy.where(time < release + settle, 0.45 + 0.005, 0.45 + 0.0002)
+    # held tail frozen when settle opens at 0.6 us, bias line still creeping up
+    settle_open = release + 0.6e-6
+    tail_bias = bias * (1 - 0.05 * numpy.exp(-(time - release) / 0.2e-6))
+    tail_hold = numpy.where(time < settle_open, tail_bias, held)
     return {
         "time": time,
         "pd": VDD - logic(time, release),
+        "settle": logic(time, release, settle_open),
+        "tail_hold": tail_hold,
+        "tail_bias": tail_bias,
         "az": logic(time, release + 0.62e-6, release + 1.16e-6),
         "azh": logic(time, release + 0.62e-6, release + 1.28e-6),
         "q": logic(time, release + decide),
@@ -58,6 +65,54 @@ def test_slow_drift_is_not_settling():
     result = figures(table)
     assert result["column_settled_us"] == pytest.approx(0.9, abs=0.005)
     assert result["column_drift_mv_per_us"] == pytest.approx(-4.0, abs=0.01)
+
+
+def test_held_tail_against_settled_bias():
+    print("checking a held tail 1.8% below the settled bias line")
+    result = figures(case(held=27.5e-6, bias=28e-6))
+    assert result["tail_hold_error_pct"] == pytest.approx(-1.786, abs=0.01)
+    assert result["settle_open_us"] == pytest.approx(0.6, abs=0.002)
+    assert result["tail_droop_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_held_tail_above_settled_bias():
+    print("checking a held tail 1.8% above the settled bias line")
+    result = figures(case(held=28e-6, bias=27.5e-6))
+    assert result["tail_hold_error_pct"] == pytest.approx(1.818, abs=0.01)
+
+
+def test_held_tail_droop():
+    print("checking a held tail that droops 2% by the end of the record")
+    table = case(held=28e-6, bias=28e-6)
+    late = table["time"] > 1.4e-6
+    table["tail_hold"][late] = 28e-6 * (1 - 0.02 * (table["time"][late] - 1.4e-6) / (table["time"][-1] - 1.4e-6))
+    result = figures(table)
+    assert result["tail_droop_pct"] == pytest.approx(-2.0, abs=0.01)
+
+
+def test_settle_after_az_fails():
+    print("checking settle opening after az opens")
+    table = case()
+    table["settle"] = logic(table["time"], 0.2e-6, 1.4e-6)
+    with pytest.raises(MeasureError):
+        wakeup.measure_table(table, VDD / 2)
+
+
+def test_dead_bias_replica_fails():
+    print("checking a bias replica that carries nothing")
+    table = case()
+    table["tail_bias"][:] = 0.0
+    with pytest.raises(MeasureError):
+        wakeup.measure_table(table, VDD / 2)
+
+
+def test_az_edge_spike_is_not_settling():
+    print("checking a 2 mV spike on the column during the az edge")
+    table = case(settle=0.9e-6)
+    opening = (table["time"] > 0.2e-6 + 1.16e-6 - 0.5e-9) & (table["time"] < 0.2e-6 + 1.16e-6 + 2e-9)
+    table["col"][opening] -= 2e-3
+    result = figures(table)
+    assert result["column_error_at_az_mv"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_no_decision_fails():
