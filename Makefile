@@ -25,7 +25,7 @@ $(BUILD)/sequencer.vvp: rtl/sequencer.sv
 conversion: setup rtl
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
 
-# Redraw the datasheet plot from the typical conversion run
+# Redraw the datasheet plot from the typical conversion of the last sign-off run
 plots:
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check matplotlib
 	PYTHONPATH=. $(PYTHON) scripts/plot_conversion.py

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it
 and saw only the requirements and the plan. Each fault below was shown with a
 failing case, fixed in the plan, and is covered by a bench or a test. A second
-reading of the plan against the specification added cases S1 to S4. The
+reading of the plan against the specification added cases S1 to S4. A
+second review, of the plan as revised after the first circuit was measured,
+added R10 to R12, and the work on that revision added cases S5 to S8. The
 last column names the test and says what the latest sign-off run shows.
 
 .. list-table::
@@ -25,29 +27,30 @@ last column names the test and says what the latest sign-off run shows.
        the top of the stack and latch_en moving on the falling edge, so clkb
        rests high.
      - ``standby`` runs with the clock on throughout. ``conversion`` counts
-       clkb falls while az or pd is high (``clkb_idle_falls``). Met: 88.8 nA at ff, and no clkb fall.
+       clkb falls while az or pd is high (``clkb_idle_falls``). Met: 79.9 nA at ff, and no clkb fall.
    * - R2
      - A bare out node against a floating Chold takes one-sided kickback,
        2.4 to 4.7 mV at the column.
      - high
-     - A 50 fF cap_mim_m3_1 on out, matched to Chold, and Chold tracking out
-       with the latch clocked between az and azh opening.
-     - ``offset`` mean and ``delay`` at tt with the latch clocked. Met: mean -0.06 mV, delay 37.1 ns. The comparison without clocked tracking was not run.
+     - A cap_mim_m3_1 on out beside Chold, sized so that out's total
+       capacitance is near ref's (38 fF against Chold's 50 fF), and Chold
+       tracking out with the latch clocked between az and azh opening.
+     - ``offset`` mean and ``delay`` at tt with the latch clocked. Met: systematic offset -0.10 mV at ff, delay 30.3 ns at tt. The comparison without clocked tracking was not run.
    * - R3
      - The preamp lag at ss, -40 C with the tail at 0.6 to 0.78 of typical
        moves the decision to a later edge, 39 to 53 ns.
      - high
      - Delay budgeted at ss, with the tail at least 8 uA there.
      - ``delay`` at every corner; ``startup`` prints the tail current
-       (``tail_ua``) at every corner. Met: delay 35.9 ns at ss, preamp tail 19.7 uA at ss.
+       (``tail_ua``) at every corner. Met: delay 32.1 ns at ss, preamp tail 19.7 uA at ss.
    * - R4
      - The column is not settled when az opens at wake-up, because the sink
        and the follower start in series with the bias.
      - high
      - A two-cycle discharge pulse lets the column approach its level from
-       below, and az opens at 1.16 us.
+       below, and az opens at 1.36 us.
      - ``wakeup`` starts the column at the previous row's reset level with
-       fd at the bottom of the swing and prints ``column_error_at_az_mv``. Met: at most 0.63 mV (ff).
+       fd at the bottom of the swing and prints ``column_error_at_az_mv``. Met: at most 0.14 mV (tt), read just before the az edge (S8).
    * - R5
      - A delay bench with the crossing just after an edge misses the worst
        clock phase.
@@ -75,7 +78,7 @@ last column names the test and says what the latest sign-off run shows.
      - medium
      - The matched Cout, and a third .noise phase with az open and azh
        closed.
-     - ``noise`` prints its az, azh and compare terms. Open: the total is 423 to 512 uV against 400 uV, most of it the az term.
+     - ``noise`` prints its az, azh and compare terms. Met: 261 uV at ff, 105 C, of which azh 159 and compare 207 uV (S5).
    * - R9
      - The azh charge, too short a tracking and the ramp lag of a slow bench
        were left out of the offset budget.
@@ -83,7 +86,7 @@ last column names the test and says what the latest sign-off run shows.
      - Twelve cycles of tracking, azh opening at the end of a reset
        half-period, and a bench that ramps up and down.
      - ``offset`` with mismatch off, whose systematic part must stay under
-       0.3 mV (row ``offset_systematic``). Met, with no margin at ff (-0.30 mV).
+       0.3 mV (row ``offset_systematic``). Met: -0.10 mV at ff.
    * - S1
      - A 6 us conversion bench cannot hold a full-scale row, so a 200 mV
        signal, gate leakage over 3 us and the lost tail headroom of a high
@@ -107,10 +110,75 @@ last column names the test and says what the latest sign-off run shows.
      - The ramp steps to a known side after azh opens. The figure is the
        later of the first correct decision and the column's last entry into
        1 mV.
-     - ``wakeup`` (``wake_us``, ``column_error_at_az_mv``). Met: 1.29 us.
+     - ``wakeup`` (``wake_us``, ``column_error_at_az_mv``). Met: 1.49 us.
    * - S4
      - The sequencer's start input had no defined function, and either
        reading gave wrong codes or a ready that never rose.
      - medium
      - start is removed. A row is framed by enable alone.
      - The logic bench runs two rows by enable alone. Met.
+   * - R10
+     - A 1 pF hold capacitor pulled to vdd in power-down and the fourteen tail
+       gates slow the bias at every wake-up, so the tail is frozen up to 25%
+       low at ss, -40 C.
+     - high
+     - The hold capacitor is 250 fF, sized from its droop, with every device
+       on the held node off and of L 0.5 um. The settle count is a sequencer
+       parameter.
+     - ``wakeup`` starts from the power-down state and prints the held tail
+       against the settled bias (row ``wakeup_tail_hold``, within 1%) and
+       ``column_error_at_az_mv`` (row ``wakeup_column``). Met: +0.78% at tt, +0.65% at ss and +0.56% at ff, column 0.14 mV at most. The settle count became 80 cycles and settle opens after az closes (S7).
+   * - R11
+     - The delay budget rested on a lag model that the first circuit
+       contradicts, and the drawn core adds capacitance on out and ref.
+     - high
+     - The budget is taken from the slow, hot crossing, kept as the row
+       ``delay_slow_hot``, with margin for about 10 fF more on out.
+     - ``delay`` at every corner and ``delay_slow_hot`` at ss, 1.62 V,
+       105 C; ``stability`` after every change of the tail. Met: 32.1 ns at ss, 33.0 ns at ss, 1.62 V, 105 C, about 3 ns (10 fF on out) of margin for the drawn core.
+   * - R12
+     - Tian's method runs on a hand copy of the comparator, which cannot
+       follow the cell, and would measure a circuit without the drawn core's
+       capacitance.
+     - medium
+     - The stability bench opens the loop in the comparator netlist as the
+       sign-off supplies it, so the cell is the only source. The
+       closed-loop method on the extracted core comes with the layout.
+     - ``stability`` (rows ``autozero_stability`` and ``preamp_tail``) at
+       every corner and at ss, 1.62 V, 105 C. Met: 76.8 deg at ss, 74.4 deg at ss, 1.62 V, 105 C, after the az switches were widened to 0.84 um. The extracted core
+       does not exist yet.
+   * - S5
+     - The noise bench referred the charge sampled on the gates when az
+       opens through an AC divider, but Chold then stores the output that
+       this charge produces, which cancels it.
+     - high
+     - The bench places a known charge on gcol after az opens and measures
+       the shift of the column-referred trip point by transient, and refers
+       the az term with that factor. A second charge after azh opens, where
+       nothing stores it, checks that the method sees a full shift.
+     - ``noise`` prints ``redistribution``, ``redistribution_unstored``,
+       ``az_uv`` and ``az_ac_uv``. Met: factors of 0.007 to 0.042 against 1.00 to 1.10 unstored, and vn_uv 172 to 261 uV at 105 C.
+   * - S6
+     - The SR stage loaded the latch's two outputs differently by its own
+       state, so the latch favoured its last decision by about 30 mV at its
+       inputs at ff.
+     - high
+     - Equal inverter pairs between the latch and the SR stage.
+     - ``offset`` with mismatch off prints the up and down trip levels, and
+       ``delay``. Met: trips at +0.11 and -0.31 mV at ff with mismatch off, delay 32.1 ns at ss.
+   * - S7
+     - With settle opening before az closed, the discharge pulse and the
+       closing of az stepped the tail node and, through the tail devices'
+       gate-drain capacitance, the floating held node, 1.2% low at ss.
+     - medium
+     - settle opens at cycle 90, after az closes at cycle 82 and 460 ns
+       before az opens.
+     - ``wakeup`` (row ``wakeup_tail_hold``) and ``cosim_smoke`` (row
+       ``settle_before_az_open``). Met: +0.78% at most, 460 ns.
+   * - S8
+     - The wake-up reading of the column at the midpoint of the az edge
+       caught the switch's own feedthrough spike, 1.2 mV at ff.
+     - low
+     - The column is read 1 ns before the edge's midpoint, and a test holds
+       that a spike during the edge does not count.
+     - ``wakeup`` (row ``wakeup_column``). Met: 0.14 mV at most.

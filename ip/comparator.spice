@@ -39,7 +39,7 @@ xazhdummy ref azhb ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xazhinvp azhb azh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for leakage
 xazhinvn azhb azh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xchold ref vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcout out vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 37 fF, out's total near ref's
+xcout out vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF, out's total near ref's
 
 * preamp and latch
 xpreamp gcol gramp mirror out vhold vdd vss preamp

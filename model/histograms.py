@@ -28,12 +28,16 @@ MODEL_COMMAND = "signoff sim signoff/dryreset.toml model --corner tt,ss,ff"
 COMPARATOR_ROWS = {"noise": ("uV", 1e-6), "offset": ("mV", 1e-3), "delay": ("ns", 1e-9)}
 
 
+# the place of a row with samples, as in "ff, 3sigma of 30 samples"
+STATISTIC = "3sigma"
+
+
 class HistogramError(Exception):
     pass
 
 
 def read_values(path):
-    """Rows of a sign-off values.csv, keyed by row and where."""
+    """Rows of a sign-off values.csv, keyed by row and where, each a list of entries."""
     try:
         with open(path, newline="") as handle:
             lines = list(csv.reader(handle))
@@ -49,17 +53,12 @@ def read_values(path):
         if len(fields) != len(VALUES_COLUMNS):
             raise HistogramError(f"{path}, line {number}: {len(fields)} fields, not {len(VALUES_COLUMNS)}")
         row, where, value, unit, netlist = (field.strip() for field in fields)
-        if (row, where) in rows:
-            raise HistogramError(f"{path}, line {number}: {row} at {where} appears twice")
-        rows[(row, where)] = {"value": value, "unit": unit, "netlist": netlist}
+        rows.setdefault((row, where), []).append({"value": value, "unit": unit, "netlist": netlist})
     return rows
 
 
-def figure(rows, path, row, where, unit):
-    """One value of values.csv as a finite number in its expected unit."""
-    entry = rows.get((row, where))
-    if entry is None:
-        raise HistogramError(f"{path} has no {row} row at {where}")
+def number(path, row, where, entry, unit):
+    """One entry of values.csv as a finite number in its expected unit."""
     if entry["unit"] != unit:
         raise HistogramError(f"{path}: {row} at {where} is in {entry['unit']!r}, not {unit}")
     try:
@@ -71,14 +70,30 @@ def figure(rows, path, row, where, unit):
     return value
 
 
+def figure(rows, path, row, where, unit):
+    """The value of a row at one place, or the bound of larger size of a 3 sigma row."""
+    places = [key[1] for key in rows if key[0] == row and (key[1] == where or key[1].startswith(f"{where},"))]
+    if len(places) != 1:
+        raise HistogramError(f"{path} has {'no' if not places else 'more than one'} {row} row at {where}")
+    # A row with samples gives two lines at one place, the mean less and plus three
+    # sigma, and every other row one.
+    entries = rows[(row, places[0])]
+    expected = 2 if STATISTIC in places[0] else 1
+    if len(entries) != expected:
+        raise HistogramError(f"{path}: {row} at {places[0]} appears {len(entries)} times, not {expected}")
+    values = [number(path, row, places[0], entry, unit) for entry in entries]
+    return max(values, key=abs), places[0], entries[0]["netlist"]
+
+
 def comparator_figures(rows, path, corner):
     """Noise, offset and delay of the comparator at one corner, in volts and seconds."""
     places = {"noise": f"{corner} temp={NOISE_TEMPERATURE}", "offset": corner, "delay": corner}
     figures = {}
     sources = {}
     for row, (unit, scale) in COMPARATOR_ROWS.items():
-        figures[row] = figure(rows, path, row, places[row], unit) * scale
-        sources[row] = (places[row], rows[(row, places[row])]["netlist"])
+        value, where, netlist = figure(rows, path, row, places[row], unit)
+        figures[row] = value * scale
+        sources[row] = (where, netlist)
     if figures["noise"] <= 0:
         raise HistogramError(f"{path}: noise at {places['noise']} is not positive")
     if figures["delay"] < 0:
@@ -105,11 +120,9 @@ def pixel_figures(model_run, corner):
 
     # netlist of the model run
     path = os.path.join(model_run, "spec", "values.csv")
-    entry = read_values(path).get(("model_reset_noise", corner))
-    if entry is None:
-        raise HistogramError(f"{path} has no model_reset_noise row at {corner}")
+    netlist = figure(read_values(path), path, "model_reset_noise", corner, "%")[2]
     return {"reset": values["model_uv"] * 1e-6 * values["av"], "model_uv": values["model_uv"],
-            "av": values["av"], "netlist": entry["netlist"]}
+            "av": values["av"], "netlist": netlist}
 
 
 def expected_sigma(reset_sigma, comparator_sigma):

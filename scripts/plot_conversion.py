@@ -9,7 +9,7 @@ import matplotlib.pyplot as pyplot
 
 from meas.waves import read_table
 
-RUN = "build/signoff/dryreset.sim.conversion/spec/conversion/tt/conversion.txt"
+RUN = "build/signoff/dryreset/spec/conversion/tt/conversion.txt"
 
 
 def main(source=RUN, target="doc/conversion_tt.png"):

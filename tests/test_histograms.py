@@ -49,7 +49,7 @@ def test_figures_of_the_test_case(model_run):
     rows = histograms.read_values(str(VALUES))
     comparator, sources = histograms.comparator_figures(rows, str(VALUES), "ff")
     assert comparator["noise"] == pytest.approx(238.042e-6)
-    assert comparator["offset"] == pytest.approx(2.47e-3)
+    assert comparator["offset"] == pytest.approx(-2.47e-3)
     assert comparator["delay"] == pytest.approx(36.8838e-9)
     assert sources["noise"] == ("ff temp=105", "schematic")
     pixel = histograms.pixel_figures(model_run, "ss")
@@ -100,11 +100,33 @@ def test_wrong_unit_fails(model_run, tmp_path):
 
 
 def test_duplicate_row_fails(tmp_path):
-    print("checking an offset row given twice")
+    print("checking a noise row given twice and an offset row given three times")
     path = tmp_path / "values.csv"
-    path.write_text(VALUES.read_text() + "offset,tt,1.5,mV,schematic\n")
-    with pytest.raises(histograms.HistogramError, match="twice"):
-        histograms.read_values(str(path))
+    path.write_text(VALUES.read_text() + "noise,tt temp=105,190.0,uV,schematic\n")
+    rows = histograms.read_values(str(path))
+    with pytest.raises(histograms.HistogramError, match="2 times"):
+        histograms.figure(rows, str(path), "noise", "tt temp=105", "uV")
+    path.write_text(VALUES.read_text() + 'offset,"tt, 3sigma of 30 samples",1.5,mV,schematic\n')
+    rows = histograms.read_values(str(path))
+    with pytest.raises(histograms.HistogramError, match="3 times"):
+        histograms.figure(rows, str(path), "offset", "tt", "mV")
+
+
+def test_offset_takes_the_larger_bound(tmp_path):
+    print("checking that the offset is the 3 sigma bound of larger size, in both orders")
+    rows = histograms.read_values(str(VALUES))
+    assert histograms.figure(rows, "values", "offset", "tt", "mV")[0] == pytest.approx(-1.27)
+    assert histograms.figure(rows, "values", "offset", "ss", "mV")[0] == pytest.approx(1.39)
+
+
+def test_offset_with_one_bound_fails(tmp_path):
+    print("checking an offset row with only one of its two bounds")
+    path = tmp_path / "values.csv"
+    lines = [line for line in VALUES.read_text().splitlines() if "-1.27" not in line]
+    path.write_text("\n".join(lines) + "\n")
+    rows = histograms.read_values(str(path))
+    with pytest.raises(histograms.HistogramError, match="1 times"):
+        histograms.figure(rows, "values", "offset", "tt", "mV")
 
 
 def test_model_run_without_a_figure_fails(model_run):

@@ -11,3 +11,17 @@ A shorted dummy on the ref side of the azh switch now takes this charge back. Th
 | ff | -0.450 | -0.250 |
 
 The offset bench resolves the mean in steps of 0.05 mV, because the latch decides once per 10 ns clock period on a 0.01 mV/ns ramp. The latch tail width also moves the ff figure (see latch-kickback-ff.md).
+
+## Smaller Cout
+
+Cout was later reduced for the delay (see comparator-delay-slow-hot.md). The systematic offset at ff follows the balance of out against ref, and with the latch outputs buffered it reads as below (`signoff sim signoff/dryreset.toml offset --corner ff,tt --samples 0`, schematic).
+
+| Cout | Offset ff (mV) | Offset tt (mV) | Delay at ss, 105 C (ns) |
+|---|---|---|---|
+| 20 fF | -0.40 | -0.05 | 28.9 |
+| 27 fF | -0.30 | -0.05 | |
+| 33 fF | -0.20 | +0.05 | 31.9 |
+| 38 fF | -0.10 | +0.05 | 33.0 |
+| 42 fF | -0.05 | +0.05 | |
+
+Cout is 38 fF, which gives 0.2 mV of margin on the systematic offset and about 3 ns on the delay. Shorted dummies on the az switches moved the ff figure back to -0.30 mV and were removed (see wakeup-az-edge-spike.md).

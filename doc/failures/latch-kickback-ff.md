@@ -12,3 +12,5 @@ A smaller input pair (1/0.35 um) made the delay worse. A narrower latch tail fix
 | 1/0.5 | 33.0 | 36.1 | -0.35 |
 
 The tail is now 1.5/0.5 um. The kickback that remains still shifts the systematic offset at ff, so the tail width and the azh dummy are tuned together.
+
+Most of the hysteresis turned out to come from the SR stage, which loaded the latch's two outputs differently by its own state. Equal inverter buffers between the latch and the SR stage removed it (see comparator-delay-slow-hot.md).
