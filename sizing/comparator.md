@@ -1,6 +1,6 @@
 # Comparator sizing
 
-The preamp is a PMOS-input five-transistor OTA. Its lag on a ramp is Rout times the out node capacitance (Cout of 50 fF plus about 20 fF of latch input, junctions and wire). This is A times C over gm, so a gain of 30 leaves gm as the only lever. The tail therefore has fourteen bias units.
+The preamp is a PMOS-input five-transistor OTA. Its lag on a ramp is Rout times the out node capacitance (Cout of 38 fF plus about 35 fF of the pair's and the sink's drains, latch input and wire). This is A times C over gm, so a gain of 30 leaves gm as the only lever. The tail therefore has fourteen bias units.
 
 Both gates are zeroed to the mirror's Vgs. At ss, -40 C and 1.62 V the zeroed level, the pair's Vsg, the tail's saturation voltage and a 200 mV common-mode rise at the reset level must all fit under vdd, so the mirror sits close to weak inversion.
 
@@ -38,6 +38,7 @@ Compare-mode sweep of the pair length with eight units and 60 fF on out, at 27 C
 |---|---|---|---|
 | Tail | pfet_01v8 | 1.5/0.5 | narrow for less kickback, L 0.5 for reset leakage |
 | Pair | pfet_01v8_lvt | 2/0.35 | light load on out and ref |
+| Output buffers | pfet_01v8 0.84/0.15 and 0.84/0.5, nfet_01v8 0.42/0.15 | two inverters a side | equal load on decide and lose whatever the SR stage holds |
 | Cross pfets | pfet_01v8_lvt | 1/0.35 | fast at 1.62 V |
 | Cross nfets | nfet_01v8 | 1/0.15 | speed |
 | Reset | nfet_01v8 | 0.5/0.15 | clears in a half period |
@@ -47,26 +48,27 @@ Compare-mode sweep of the pair length with eight units and 60 fF on out, at 27 C
 
 | Device | Type | Size (um) | Reason |
 |---|---|---|---|
-| az switches | nfet_01v8 | 0.42/0.5 | low off leakage on gcol at ff, 105 C |
+| az switches | nfet_01v8 | 0.84/0.5 | low off leakage, and Ron with Ccol above the loop's unity gain |
+| settle switch | nfet_01v8 and pfet_01v8, transmission gate | 0.42/0.5 each | passes vbp at every corner, off leakage of pA |
+| Hold capacitor | cap_mim_m3_1 to vdd | 11.2 x 11.2 | 250 fF, with the tail gates about 0.5 pF |
 | azh switch | nfet_01v8 | 0.84/0.15 | twice the dummy |
 | azh dummy | nfet_01v8, shorted | 0.42/0.15 | takes back the switch charge on Chold |
 | azh inverter | pfet_01v8, nfet_01v8 | 0.42/0.5, 0.42/0.15 | drives the dummy, L 0.5 for leakage |
-| Ccol, Cramp | cap_mim_m3_1 | 14 x 14 | 400 fF |
-| Chold, Cout | cap_mim_m3_1 | 4.85 x 4.85 | 50 fF, matched pair |
+| Ccol, Cramp | cap_mim_m3_1 | 14 x 14 | 400 fF, top plate on the gate |
+| Chold | cap_mim_m3_1 | 4.85 x 4.85 | 50 fF |
+| Cout | cap_mim_m3_1 | 4.2 x 4.2 | 38 fF, so that out's total is near ref's |
 
 ## Results
 
-Every figure comes from the schematic with the real bias.
+Every figure comes from the schematic with the real bias, as read by the sign-off run of this revision (`signoff run signoff/dryreset.toml`).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| stability, phase margin (deg) | 72.2 | 63.6 | 73.1 |
-| stability, unity gain (MHz) | 34.4 | 29.5 | 39.0 |
-| delay, worst (ns) | 37.1 | 35.9 | 36.9 |
-| conversion, cds_error_steps | -0.78 to -0.64 | 0.04 to 0.13 | not run |
-| conversion, lag_ns | 28.2 to 36.0 | 35.2 to 38.7 | not run |
-| offset, no mismatch (mV) | -0.049 | -0.049 | -0.250 |
-| noise at 105 C, vn (uV) | 459 | 423 | 512 |
-| preamp gain at 105 C | 36.2 | 41.0 | 28.1 |
+| stability, phase margin (deg) | 79.6 | 76.8 | 79.1 |
+| delay, worst (ns) | 30.3 | 32.1 | 22.0 |
+| conversion, cds_error_steps | +0.17 to +0.35 | +0.01 to +0.58 | -0.80 to -0.78 |
+| offset, no mismatch (mV) | +0.05 | 0.00 | -0.10 |
+| noise at 105 C, vn (uV) | 203 | 172 | 261 |
+| column-to-output gain at 105 C | 25.4 | 30.4 | 18.2 |
 
-The noise row is not met. The preamp gain at ff, 105 C is below 30.
+The preamp gain at ff, 105 C is still below the 30 of the plan (see the note on preamp gain). The noise and delay rows hold with it.
