@@ -77,20 +77,16 @@ def pixel_sweep(conductance, points=20):
     return frequencies, admittances
 
 
-def test_reset_pole_below_the_follower():
-    print("checking a soft reset at 100 kHz, below the follower's 5 MHz pole")
-    conductance = 2 * math.pi * 100e3 * C_LOW
+@pytest.mark.parametrize("frequency, expected, kind", [
+    (100e3, C_LOW, "a soft reset at 100 kHz, below"),
+    (1e9, C_HIGH, "a hard reset at 1 GHz, above"),
+])
+def test_reset_pole_against_the_follower(frequency, expected, kind):
+    print(f"checking {kind} the follower's 5 MHz pole")
+    conductance = 2 * math.pi * frequency * expected
     pole, c_reset = reset_pole(*pixel_sweep(conductance), conductance)
-    assert pole == pytest.approx(100e3, rel=0.01)
-    assert c_reset == pytest.approx(C_LOW, rel=0.002)
-
-
-def test_reset_pole_above_the_follower():
-    print("checking a hard reset at 1 GHz, above the follower's 5 MHz pole")
-    conductance = 2 * math.pi * 1e9 * C_HIGH
-    pole, c_reset = reset_pole(*pixel_sweep(conductance), conductance)
-    assert pole == pytest.approx(1e9, rel=0.01)
-    assert c_reset == pytest.approx(C_HIGH, rel=0.002)
+    assert pole == pytest.approx(frequency, rel=0.01)
+    assert c_reset == pytest.approx(expected, rel=0.002)
 
 
 def test_reset_pole_outside_the_sweep():
