@@ -43,7 +43,7 @@ Every figure below is from the schematic (every block as transistors with juncti
 
 The conversion bench converts two rows back to back, the first with about 200 mV of signal. At tt the codes are 11 and 225 for the first row and 11 and 51 for the second, against column differences of 213.7 and 39.8 steps. The project's own rows from the design review are met in the same run: the systematic offset with mismatch off (-0.10 mV at ff, limit 0.3 mV), the column's distance from final at az opening (0.14 mV at tt, limit 1 mV), the held tail against the settled bias (+0.78% at tt, limit 1%), settle falling 460 ns before az opens (at least 100 ns), no latch clock edge while zeroing or in power-down, q low at each ready edge, the preamp tail current (19.7 uA at ss, at least 8 uA) and the latch clock order through d_cosim.
 
-Three planted faults are rerun by the sign-off in a copy of the project, and each must fail its row: a disconnected bias start-up device (`bias_startup`), a sequencer that moves latch_en on the rising clock edge (`sequencer_bench`) and a pixel follower drawn 0.8 um wide instead of 8 um (`column_swing`), which also moves the model's C2 from 5.1 to 0.5 fF. All three were caught in the last run. The runs at the crossings of the specification's ranges are in doc/corner_crossings.md, and the model's double-sampled histograms (`make histograms`, 10^6 conversions a corner) in doc/cds_histograms.md.
+Three planted faults are rerun by the sign-off in a copy of the project, and each must fail its row: a disconnected bias start-up device (`bias_startup`), a sequencer that moves latch_en on the rising clock edge (`sequencer_bench`) and a pixel follower drawn 0.8 um wide instead of 8 um (`column_swing`), which also moves the model's C2 from 5.1 to 0.5 fF. All three were caught in the last run. The runs at the crossings of the specification's ranges are in doc/corner_crossings.md. One case misses there and stays on the pending list (`model_crossing_ss_hot`): at ss, 1.62 V, 105 C the reset-noise model reads +22.1% against the transistors. The model's double-sampled histograms (`make histograms`, 10^6 conversions a corner) are in doc/cds_histograms.md.
 
 ![Two rows at typical](doc/conversion_tt.png)
 

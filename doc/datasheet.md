@@ -62,7 +62,7 @@ The figures are from the schematic, as read by the sign-off run of this revision
 
 The noise is the sum of three terms. The charge sampled on the gates when az opens is stored at the output by Chold while it tracks out, so a transient in the noise bench that places a known charge on gcol after az opens moves the trip point by only 0.7% to 4.2% of the gate step, and that measured factor refers the az term (2 to 13 uV). The azh term (104 to 159 uV) is the output noise that Chold freezes, and the compare term (136 to 207 uV) is the preamp's noise while it compares, each divided by the column-to-output gain.
 
-The pixel reset-noise model takes the capacitance on which the reset's noise charge sits from C(f) at the reset's own pole frequency, so it follows the soft reset at ss, where the reset switch is in weak inversion with a time constant of about 1.3 us.
+The pixel reset-noise model takes the capacitance on which the reset's noise charge sits from C(f) at the reset's own pole frequency, so it follows the soft reset at ss, where the reset switch is in weak inversion with a time constant of about 1.3 us. At the crossing of ss and 1.62 V with 105 C, where the reset's pole lies next to the follower's, it reads 22% high (doc/corner_crossings.md).
 
 ![Two rows at typical](conversion_tt.png)
 
