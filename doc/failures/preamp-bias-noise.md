@@ -14,6 +14,8 @@ The specification asks for .noise plus the redistribution step, so the step is n
 
 The factor is 0.007 to 0.042, not the 1.4 to 1.5 of the AC divider. While az is open and azh closed, Chold tracks out for twelve cycles, so it stores the output step that the trapped charge produces, and the comparison cancels it. A third run places the same charge after azh opens, where nothing stores it, and reads a factor of 1.00 to 1.10, which shows that the method sees a full shift when one is there. The gate noise sampled at az opening therefore contributes only through the residue of that storage. The bench prints the AC-divider figure (az_ac_uv) beside the measured one (az_uv).
 
+The pair's gate and Miller capacitance against Ccol was left as it is. With the measured factor the az term is 2 to 13 uV, so a smaller gate would buy little noise margin, and a 24/1.2 um pair did not shorten the delay either (see comparator-delay-slow-hot.md).
+
 ## Result
 
 | Term at 105 C | First circuit, ff | Hold, AC divider, ff | Now, tt | Now, ss | Now, ff |
