@@ -114,9 +114,10 @@ def open_loop(text, cell=CELL, opened=OPENED):
             depth -= 1
         if depth or tokens[0].startswith("."):
             continue
-        nodes.update(instance_nodes(tokens)[0])
+        terminals = instance_nodes(tokens)[0]
+        nodes.update(terminals)
         if is_mos(tokens):
-            drain, gate, source, _ = instance_nodes(tokens)[0]
+            drain, gate, source, _ = terminals
             if gate == CLOCK and {drain, source} == {GATE, OUTPUT}:
                 switches.append(index)
 

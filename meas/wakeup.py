@@ -41,7 +41,8 @@ def measure_table(table, threshold):
     settle_open = first_crossing(time, table["settle"], threshold, -1, after=release)
     if settle_open > az_open:
         raise MeasureError("settle opens after az opens")
-    held = value_at(time, table["tail_hold"], az_open - SAMPLE_LEAD)
+    sample = az_open - SAMPLE_LEAD
+    held = value_at(time, table["tail_hold"], sample)
     settled_tail = float(numpy.mean(table["tail_bias"][end]))
     if settled_tail <= 0:
         raise MeasureError("no current in the bias line's replica")
@@ -52,7 +53,7 @@ def measure_table(table, threshold):
         ("decision_us", (decided - release) * 1e6),
         ("column_settled_us", (settled - release) * 1e6),
         ("az_open_us", (az_open - release) * 1e6),
-        ("column_error_at_az_mv", abs(value_at(time, error, az_open - SAMPLE_LEAD)) * 1e3),
+        ("column_error_at_az_mv", abs(value_at(time, error, sample)) * 1e3),
         ("column_drift_mv_per_us", drift * 1e-3),
         ("settle_open_us", (settle_open - release) * 1e6),
         ("tail_hold_error_pct", 100 * (held / settled_tail - 1)),

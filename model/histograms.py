@@ -8,7 +8,7 @@ import sys
 
 import numpy
 
-from model import bench
+from meas.spice import BenchError, parse_figures
 from model.reset_noise import cds_codes
 
 CORNERS = ("tt", "ss", "ff")
@@ -26,7 +26,6 @@ MODEL_COMMAND = "signoff sim signoff/dryreset.toml model --corner tt,ss,ff"
 
 # row, unit and scale to volts or seconds of each comparator figure
 COMPARATOR_ROWS = {"noise": ("uV", 1e-6), "offset": ("mV", 1e-3), "delay": ("ns", 1e-9)}
-
 
 # the place of a row with samples, as in "ff, 3sigma of 30 samples"
 STATISTIC = "3sigma"
@@ -110,8 +109,8 @@ def pixel_figures(model_run, corner):
     except OSError as error:
         raise HistogramError(f"cannot read the model run at {corner}: {error}") from error
     try:
-        values = bench.parse_figures(text, ["model_uv", "av"])
-    except bench.BenchError as error:
+        values = parse_figures(text, ["model_uv", "av"])
+    except BenchError as error:
         raise HistogramError(f"{log}: {error}") from None
     if values["model_uv"] <= 0:
         raise HistogramError(f"{log}: model_uv {values['model_uv']:g} is not positive")
