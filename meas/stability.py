@@ -1,5 +1,6 @@
 """Auto-zero loop stability bench"""
 
+import math
 import os
 import re
 import sys
@@ -24,6 +25,11 @@ HOLD_TOLERANCE = 1e-3
 START = 1e3
 STOP = 10e9
 POINTS = 40
+RECORDS = ["voltage.txt", "current.txt", "gcol_injection.txt", "out_injection.txt"]
+
+FIT_PASSES = 4
+FIT_POINTS = 8
+FIT_SETTLED = 0.01
 
 MOS_MODEL = re.compile(r"[np]fet")
 
@@ -200,6 +206,11 @@ def margins(frequency, loop):
             "phase_margin_deg": float(180 + phase_at_unity)}
 
 
+def same_sweep(first, second):
+    if len(first) != len(second) or not numpy.allclose(first, second, rtol=1e-9):
+        raise BenchError("the two injections were swept over different frequencies")
+
+
 def read_loop(folder):
     """Loop gain against frequency from the two injection records of a run."""
     try:
@@ -210,9 +221,7 @@ def read_loop(folder):
     except waves.MeasureError as error:
         raise BenchError(str(error)) from error
     frequency = voltage["frequency"]
-    if len(current["frequency"]) != len(frequency) or \
-            not numpy.allclose(current["frequency"], frequency, rtol=1e-9):
-        raise BenchError("the two injections were swept over different frequencies")
+    same_sweep(frequency, current["frequency"])
 
     probe = voltage["probe_re"] + 1j * voltage["probe_im"]
     gate = voltage["gate_re"] + 1j * voltage["gate_im"]
@@ -220,6 +229,104 @@ def read_loop(folder):
     if numpy.any(gate == 0):
         raise BenchError("gcol has no AC voltage under voltage injection")
     return frequency, loop_gain(probe, gate, switch_current)
+
+
+def closed_loop_gain(gate_gate, out_gate, gate_out, out_out):
+    """Loop gain from the transimpedances between gcol and out with the loop closed.
+
+    gate_gate and out_gate are the gcol and out voltages per unit current into
+    gcol, gate_out and out_out the same per unit current into out. The
+    reciprocal part of the coupling between the two nodes (the az switch and
+    any capacitance across it) is the return path, and the rest is the preamp's
+    transconductance. The result is the return ratio of that transconductance,
+    so a reciprocal network gives zero.
+    """
+    gate_gate, out_gate, gate_out, out_out = (numpy.asarray(value, dtype=complex) for value in
+                                              (gate_gate, out_gate, gate_out, out_out))
+    determinant = gate_gate * out_out - gate_out * out_gate
+    reciprocal = gate_gate * out_out - gate_out ** 2
+    if numpy.any(reciprocal == 0) or numpy.any(determinant == 0):
+        raise BenchError("the transimpedances between gcol and out are singular")
+
+    # demand an inverting preamp at the lowest frequency
+    # Records read in the wrong order give a loop of the opposite direction,
+    # which can still show a positive gain and a margin.
+    transconductance = (gate_out.flat[0] - out_gate.flat[0]) / determinant.flat[0]
+    if transconductance.real <= 0:
+        raise BenchError(f"transconductance from gcol to out is {transconductance:.3g} S, "
+                         f"not an inverting preamp; the injections may be swapped")
+    return gate_out * (gate_out - out_gate) / reciprocal
+
+
+def read_closed_loop(folder):
+    """Loop gain against frequency from the two closed-loop injection records of a run."""
+    names = ["frequency", "gcol_re", "gcol_im", "out_re", "out_im"]
+    try:
+        gate = waves.read_table(os.path.join(folder, "gcol_injection.txt"), names)
+        out = waves.read_table(os.path.join(folder, "out_injection.txt"), names)
+    except waves.MeasureError as error:
+        raise BenchError(str(error)) from error
+    frequency = gate["frequency"]
+    same_sweep(frequency, out["frequency"])
+
+    def response(table, node):
+        return table[f"{node}_re"] + 1j * table[f"{node}_im"]
+
+    return frequency, closed_loop_gain(response(gate, "gcol"), response(gate, "out"),
+                                       response(out, "gcol"), response(out, "out"))
+
+
+def closed_loop_poles(frequency, loop, start, passes=FIT_PASSES):
+    """Natural frequency and damping of the closed loop's dominant pair of poles.
+
+    For a loop of two poles, 1 + 1/T is the closed loop's characteristic
+    polynomial over the loop gain's numerator, a quadratic in s. The quadratic is
+    fitted over an octave on each side of the natural frequency, which is sought
+    from start.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    loop = numpy.asarray(loop, dtype=complex)
+    if not numpy.all(numpy.isfinite(loop)) or numpy.any(loop == 0):
+        raise BenchError("loop gain is not finite or has zeros")
+    natural = start
+    for _ in range(passes):
+        previous = natural
+
+        # fit the quadratic within the band, weighted by its value
+        keep = (frequency >= natural / 2) & (frequency <= natural * 2)
+        if natural / 2 < frequency[0] or natural * 2 > frequency[-1] or keep.sum() < FIT_POINTS:
+            raise BenchError(f"the sweep does not cover an octave either side of {natural:.4g} Hz")
+        s = 1j * frequency[keep] / natural
+        characteristic = 1 + 1 / loop[keep]
+        terms = numpy.stack([numpy.ones_like(s), s, s * s], axis=1) / characteristic[:, None]
+        matrix = numpy.concatenate([terms.real, terms.imag])
+        target = numpy.concatenate([numpy.ones(len(s)), numpy.zeros(len(s))])
+        constant, linear, square = numpy.linalg.lstsq(matrix, target, rcond=None)[0]
+
+        # read the pair
+        if constant <= 0 or square <= 0 or linear <= 0:
+            raise BenchError(f"closed-loop fit near {natural:.4g} Hz has no stable pair of poles "
+                             f"({constant:.3g}, {linear:.3g}, {square:.3g})")
+        natural = natural * math.sqrt(constant / square)
+        damping = linear / (2 * math.sqrt(constant * square))
+
+    if abs(natural / previous - 1) > FIT_SETTLED:
+        raise BenchError(f"closed-loop fit still moved from {previous:.4g} to {natural:.4g} Hz "
+                         f"in its last pass")
+    return float(natural), float(damping)
+
+
+def two_pole_margin(damping):
+    """Phase margin of an integrator and one pole whose closed loop has this damping."""
+    if not damping > 0:
+        raise BenchError(f"damping {damping:.3g} is not positive")
+    crossing = 1 / math.sqrt(math.sqrt(1 + 4 * damping ** 4) + 2 * damping ** 2)
+    return math.degrees(math.atan2(2 * damping, crossing))
+
+
+def deck_tokens(header, netlist, opened):
+    return {"HEADER": header, "NETLIST": netlist, "OPENED": opened, "OPENED_NAME": OPENED,
+            "POINTS": POINTS, "START": f"{START:g}", "STOP": f"{STOP:g}"}
 
 
 def run(folder, header, netlist):
@@ -235,20 +342,34 @@ def run(folder, header, netlist):
         handle.write(copy)
     print(f"opened {CELL} at {switch}, written to {opened}", file=sys.stderr)
 
-    # simulate and combine both injections
-    for record in ("voltage.txt", "current.txt"):
+    # simulate both comparators
+    # The ports are the bench's, so gcol and out, which the switch joins, are
+    # internal nodes of the cell and take the closed-loop injections.
+    for record in RECORDS:
         if os.path.exists(os.path.join(folder, record)):
             os.remove(os.path.join(folder, record))
-    tokens = {"HEADER": header, "NETLIST": netlist, "OPENED": opened, "OPENED_NAME": OPENED,
-              "POINTS": POINTS, "START": f"{START:g}", "STOP": f"{STOP:g}"}
-    operating = simulate(folder, "stability", "stability.sp", tokens,
-                         ["supply_current", "hold_error"])
+    operating = simulate(folder, "stability", "stability.sp", deck_tokens(header, netlist, opened),
+                         ["supply_current", "hold_error", "opened_hold_error"])
     if operating["supply_current"] <= 0:
         raise BenchError(f"comparator supply current {operating['supply_current']:g} A is not positive")
-    if abs(operating["hold_error"]) > HOLD_TOLERANCE:
-        raise BenchError(f"held tail bias is {operating['hold_error'] * 1e3:.3g} mV off vbp")
-    frequency, loop = read_loop(folder)
+    for name in ("hold_error", "opened_hold_error"):
+        if abs(operating[name]) > HOLD_TOLERANCE:
+            raise BenchError(f"held tail bias is {operating[name] * 1e3:.3g} mV off vbp ({name})")
+
+    # read the margin from the closed loop
+    frequency, loop = read_closed_loop(folder)
     figures = margins(frequency, loop)
+    natural, damping = closed_loop_poles(frequency, loop, figures["unity_gain_hz"])
+    figures["natural_frequency_hz"] = natural
+    figures["damping"] = damping
+    figures["two_pole_margin_deg"] = two_pole_margin(damping)
+
+    # cross-check with Tian's probe
+    tian = margins(*read_loop(folder))
+    figures["tian_unity_gain_hz"] = tian["unity_gain_hz"]
+    figures["tian_phase_margin_deg"] = tian["phase_margin_deg"]
+
+    # add the bias
     figures["tail_current_ua"] = operating["supply_current"] * 1e6
     figures["hold_error_mv"] = operating["hold_error"] * 1e3
     return figures

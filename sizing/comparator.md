@@ -72,3 +72,18 @@ Every figure comes from the schematic with the real bias, as read by the sign-of
 | column-to-output gain at 105 C | 25.4 | 30.4 | 18.2 |
 
 The preamp gain at ff, 105 C is still below the 30 of the plan (see the note on preamp gain). The noise and delay rows hold with it.
+
+## Phase margin by the closed-loop response
+
+The stability bench reads the zeroing loop's phase margin from the comparator exactly as the sign-off supplies it, with az and azh closed, the tail held and the latch in reset. Nothing is moved or inserted in the loop. Two AC current sources are attached from vss, one to gcol and one to out, and each is swept on its own. The four node voltages give the transimpedances between the two nodes, where Zgg and Zoo are each node's voltage per unit current into itself, Zgo is the gcol voltage per unit current into out and Zog the out voltage per unit current into gcol. The reciprocal part of the coupling between gcol and out (the az switch and any capacitance across it) is the return path, and the rest is the preamp's transconductance. The loop gain is the return ratio of that transconductance, T = Zgo (Zgo - Zog) / (Zgg Zoo - Zgo²), which holds exactly whatever lies behind the two nodes. The margin is read from T at its first fall through unity and printed as `phase_margin_deg`, the figure of the `autozero_stability` row. The bench fails if the preamp does not invert from gcol to out at 1 kHz, which is what swapped injections look like.
+
+The bench also fits the closed loop's characteristic polynomial, taken as 1 + 1/T, with a quadratic over an octave on each side of its natural frequency. It prints the natural frequency, the damping and the margin that the two-pole relation gives for that damping (`natural_frequency_hz`, `damping`, `two_pole_margin_deg`). This estimate reads 3.7 to 7.6 deg below the return ratio, because the loop's first pole lies near 1 MHz rather than at the origin, and because the preamp's further poles and zeros make 1 + 1/T depart from a quadratic within the fitted band. Use it to follow the damping from one corner to the next, not for the row.
+
+Tian's probe still runs in the same deck on a copy of the cell opened at the gcol terminal of xazcol, and its margin is printed as `tian_phase_margin_deg`. Each of the two comparators has its own bias, switch buffers, column and ramp, so they share only ideal sources. The closed-loop figure reads 0.2 to 0.3 deg above Tian's, because the closed-loop method counts every capacitance between gcol and out (such as the pair's gate-drain overlap) as return path, while Tian's probe leaves it inside the preamp. A larger coupling between the two nets in the extracted core will widen this gap. Both methods need gcol and out to keep their labels in the extracted netlist, and the bench fails if the switch between them cannot be found.
+
+| Corner | Closed loop (deg) | Tian (deg) | Two-pole estimate (deg) | Run | Netlist |
+|---|---|---|---|---|---|
+| tt | 79.8 | 79.6 | 76.1 | `signoff sim signoff/dryreset.toml stability --corner tt,ss,ff --schematic --out /tmp/stab/corners -j 2` | schematic with its estimated wire loads |
+| ss | 77.0 | 76.8 | 70.8 | same run | schematic with its estimated wire loads |
+| ff | 79.3 | 79.1 | 75.6 | same run | schematic with its estimated wire loads |
+| ss, 105 C | 74.7 | 74.4 | 67.2 | `signoff sim signoff/dryreset.toml stability --corner ss --at temp=105 --schematic --out /tmp/stab/sshot -j 1` | schematic with its estimated wire loads |
