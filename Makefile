@@ -6,15 +6,21 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dryreset.toml
 BUILD := build/rtl
 
-.PHONY: all setup rtl conversion plots histograms sequencer-bench test signoff clean
+.PHONY: all setup rtl layout conversion plots histograms sequencer-bench test signoff clean
 
-all: rtl
+all: rtl layout
 
 # Install the Python packages that the measurements and tests import
 setup:
-	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check pytest numpy gdstk
 
 rtl: $(BUILD)/sequencer.vvp
+
+# Draw the comparator core
+layout: build/gds/comparator.gds
+
+build/gds/comparator.gds: layout/comparator.py
+	$(PYTHON) layout/comparator.py --out $@
 
 # Compile the sequencer alone, so that d_cosim finds it as the only top module
 $(BUILD)/sequencer.vvp: rtl/sequencer.sv

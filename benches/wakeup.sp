@@ -15,8 +15,11 @@ vrstsrc rstsrc 0 pwl(0 0 50n 0 50.1n {vdd} 1.05u {vdd} 1.0501u 0)
 xrst rstsrc 0 0 vbench vbench rst sky130_fd_sc_hd__buf_2
 iphoto fd 0 pwl(0 0 1.1u 0 1.101u {iph1} 1.4u {iph1} 1.401u 0)
 
-* ramp steps 10 mV above the zeroed level once azh has opened
-vrampsrc rampsrc 0 pwl(0 {ramp0} {row1+1485n} {ramp0} {row1+1486n} {ramp0+10m})
+* ramp drops 10 mV below the zeroed level once azh has opened, then steps 10 mV above it
+* The drop clears whatever the latch decided while Chold tracked, because at
+* the zeroed level the decision is only the residual offset's. The step waits
+* six cycles for the preamp's lag, which counts against the wake-up time.
+vrampsrc rampsrc 0 pwl(0 {ramp0} {row1+1481n} {ramp0} {row1+1482n} {ramp0-10m} {row1+1545n} {ramp0-10m} {row1+1546n} {ramp0+10m})
 
 * enable
 venable enable 0 pwl(0 0 {row1-4n} 0 {row1-3.9n} {vdd})

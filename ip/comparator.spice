@@ -4,11 +4,18 @@
 
 .subckt comparator col ramp az azh clkb pd settle q vbp vdd vss
 
-* input capacitors, 14 um squares of 400 fF
+* input capacitors, four 7 um units each, 413 fF
 * The top plate (first terminal) goes on the gate, because the met3 bottom plate
 * carries the larger substrate parasitic and belongs on the driven side.
-xccol gcol col sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcramp gramp ramp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* The units are drawn as a checkerboard inside a ring of dummies.
+xccol1 gcol col sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccol2 gcol col sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccol3 gcol col sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccol4 gcol col sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcramp1 gramp ramp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcramp2 gramp ramp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcramp3 gramp ramp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcramp4 gramp ramp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * tail-bias hold
 * The tail gates follow vbp while settle is high and are then held on xcbias,
@@ -28,31 +35,25 @@ xcbias vhold vdd sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 250 fF, sized from i
 xazcol gcol az out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ its Ron with Ccol sets the second pole
 xazramp gramp az mirror vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xazcol
 
-
-* output hold, Chold of 50 fF and Cout beside it
-* Cout is smaller than Chold by about the pair's and the sink's drain capacitance,
-* so that out and ref carry nearly equal totals and take the latch's kickback alike.
+* output hold, Chold of 51 fF and Cout of 25 fF beside it
+* Cout is smaller than Chold by the drain and wiring capacitance that out carries
+* over ref in the extracted core, so that both take the latch's kickback alike.
 * The shorted dummy, half of xazh, takes back the channel charge that xazh
 * leaves on Chold. xazh is twice the minimum width so that the dummy can be minimum.
 xazh out azh ref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the dummy
 xazhdummy ref azhb ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of xazh
 xazhinvp azhb azh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for leakage
 xazhinvn azhb azh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xchold ref vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcout out vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF, out's total near ref's
+* Chold is four units of 12.7 fF and Cout two, interleaved in one row.
+xchold1 ref vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335
+xchold2 ref vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335
+xchold3 ref vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335
+xchold4 ref vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335
+xcout1 out vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335
+xcout2 out vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335
+xcout3 out vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335
 
 * preamp and latch
 xpreamp gcol gramp mirror out vhold vdd vss preamp
 xlatch out ref clkb pd q vdd vss strongarm
-
-* wire load
-cgcol gcol vss 3f
-cgramp gramp vss 3f
-cmirror mirror vss 3f
-cout out vss 3f
-cref ref vss 2f
-cazhb azhb vss 1f
-cvhold vhold vss 3f
-csettleb settleb vss 1f
-cpdb pdb vss 1f
 .ends comparator

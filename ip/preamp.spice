@@ -27,7 +27,4 @@ xramp mirror gramp tail tail sky130_fd_pr__pfet_01v8_lvt w=36 l=1.2 ad=10.44 as=
 * leave the tail in saturation when both gates rise 200 mV at ss.
 xdiode mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ zeroed level 0.60 V at ss
 xsink out mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xdiode
-
-* wire load
-ctail tail vss 5f
 .ends preamp

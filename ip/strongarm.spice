@@ -49,19 +49,4 @@ xresn3 q clear vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 xresp1 clearmid clear vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ off in power-down, L 0.5 for leakage
 xresp2 resmid qb clearmid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ stack of three
 xresp3 q reset resmid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ stack of three
-
-* wire load
-csource source vss 2f
-cdrainp drainp vss 1f
-cdrainn drainn vss 1f
-close lose vss 2f
-cdecide decide vss 2f
-cqb qb vss 2f
-cdecideb decideb vss 0.5f
-closeb loseb vss 0.5f
-cset set vss 0.5f
-creset reset vss 0.5f
-csetmid setmid vss 0.5f
-cclearmid clearmid vss 0.5f
-cresmid resmid vss 0.5f
 .ends strongarm

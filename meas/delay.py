@@ -8,6 +8,10 @@ from meas import waves
 
 CROSSINGS = 10
 
+# The preamp still shows the level before the ramp's return for a few tens of
+# nanoseconds, so a q edge that soon after the return is not this crossing's.
+RETURN_LAG = 40e-9
+
 
 def delays(time, ramp, q, count=CROSSINGS):
     """Delays from each rising ramp crossing of its auto-zero level to the next q rising edge."""
@@ -29,7 +33,7 @@ def delays(time, ramp, q, count=CROSSINGS):
             raise waves.MeasureError(f"no ramp return before the crossing at {crossing:g} s")
         end = falls[falls > crossing]
         end = end[0] if len(end) else time[-1]
-        inside = edges[(edges > start[-1]) & (edges < end)]
+        inside = edges[(edges > start[-1] + RETURN_LAG) & (edges < end)]
         if not len(inside):
             raise waves.MeasureError(f"no q edge after the crossing at {crossing:g} s")
         found.append(inside[0] - crossing)

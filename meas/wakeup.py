@@ -20,8 +20,15 @@ def measure_table(table, threshold):
     az_open = first_crossing(time, table["az"], threshold, -1, after=release)
     azh_open = first_crossing(time, table["azh"], threshold, -1, after=az_open)
 
-    # the ramp steps above the zeroed level after azh opens, so a valid decision is q high
-    decided = first_crossing(time, table["q"], threshold, 1, after=azh_open)
+    # After azh opens the ramp goes below the zeroed level and then steps above
+    # it, so the valid decision is the rise of q that q keeps to the end. An
+    # earlier rise, while the latch still sees the residual offset, does not count.
+    first_crossing(time, table["q"], threshold, 1, after=azh_open)
+    if table["q"][-1] < threshold:
+        raise MeasureError("q is low at the end of the record")
+    decided = float(crossings(time, table["q"], threshold, 1)[-1])
+    if decided <= azh_open:
+        raise MeasureError("q rose only before azh opened")
 
     # Dark current on fd makes the column drift slowly when hot, so the final
     # level is the line that the column follows at the end, not a constant.

@@ -52,6 +52,15 @@ def test_edge_before_crossing_is_negative():
     assert found[-1] == pytest.approx(-5e-9, abs=0.2e-9)
 
 
+def test_edge_right_after_the_return_is_not_counted():
+    time, ramp, q = sweep([25e-9] * 10)
+    # a decision at the old level 12 ns after the first return, cleared again
+    start = 0.2e-6
+    q[(time >= start + 12e-9) & (time < start + 20e-9)] = 1.8
+    found = delay.delays(time, ramp, q)
+    assert found == pytest.approx([25e-9] * 10, abs=0.2e-9)
+
+
 def test_missing_edge_fails():
     time, ramp, q = sweep([20e-9] * 10)
     q[time > 1.5e-6] = 0.0

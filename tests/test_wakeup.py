@@ -38,6 +38,22 @@ def figures(table):
     return dict(wakeup.measure_table(table, VDD / 2))
 
 
+def test_early_rise_before_the_step_is_not_the_decision():
+    table = case(settle=0.9e-6, decide=1.40e-6)
+    # a rise right after azh opens, cleared again before the ramp steps
+    release = 0.2e-6
+    table["q"] = table["q"] + logic(table["time"], release + 1.29e-6, release + 1.33e-6)
+    result = figures(table)
+    assert result["wake_us"] == pytest.approx(1.40, abs=0.005)
+
+
+def test_q_low_at_the_end_fails():
+    table = case()
+    table["q"] = logic(table["time"], 1.5e-6, 2.0e-6)
+    with pytest.raises(MeasureError):
+        figures(table)
+
+
 def test_decision_later_than_settling():
     result = figures(case(settle=0.9e-6, decide=1.31e-6))
     assert result["wake_us"] == pytest.approx(1.31, abs=0.005)
