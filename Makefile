@@ -31,10 +31,11 @@ $(BUILD)/sequencer.vvp: rtl/sequencer.sv
 conversion: setup rtl
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
 
-# Redraw the datasheet plot from the typical conversion of the last sign-off run
-plots:
+# Redraw the datasheet plots: the typical conversion of the last sign-off run and the drawn core
+plots: layout
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check matplotlib
 	PYTHONPATH=. $(PYTHON) scripts/plot_conversion.py
+	$(PYTHON) layout/plot.py build/gds/comparator.gds doc/comparator_layout.png
 
 # Run the model at every corner and draw its CDS histograms, with the comparator
 # figures of the last sign-off run

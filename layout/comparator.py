@@ -119,6 +119,8 @@ class Row:
         self.diffs = []
         self.lvt = []
         self.top = 0.0
+        self.gates_below = False
+        self.gate_stubs = []
 
     def frame(self):
         return self.sheet.at(self.x, self.y, self.flip)
@@ -158,19 +160,22 @@ class Row:
                 continue
             self.stubs.append((net, snap(self.x + x), start + (mcons - 1) * 0.36))
 
-        # gates, each with its own contact above the diffusion
-        pad = w + 0.32
+        # gates, each with its own contact above the diffusion, or below it
+        pad = -0.32 if self.gates_below else w + 0.32
         for index, net in enumerate(gates):
             gx = snap(x0 + sd + index * (l + sd) + l / 2)
             half = max(l, 0.27) / 2
-            s.rect("poly", gx - l / 2, -0.13, gx + l / 2, pad)
+            s.rect("poly", gx - l / 2, min(pad, -0.13), gx + l / 2, max(pad, w + 0.13))
             s.rect("poly", gx - half, pad - 0.165, gx + half, pad + 0.165)
             s.square("licon", gx, pad, 0.17)
             s.rect("npc", gx - 0.185, pad - 0.185, gx + 0.185, pad + 0.185)
             s.rect("li", gx - 0.085, pad - 0.175, gx + 0.085, pad + 0.175)
             s.mcon(gx, pad)
-            self.stubs.append((net, snap(self.x + gx), pad))
-        self.top = max(self.top, pad + 0.2)
+            if self.gates_below:
+                self.gate_stubs.append((net, snap(self.x + gx), -pad))
+            else:
+                self.stubs.append((net, snap(self.x + gx), pad))
+        self.top = max(self.top, w + 0.52 if not self.gates_below else w + 0.2)
         self.cursor = snap(x1 + gap)
         return x0, x1
 
@@ -277,6 +282,13 @@ class Row:
         self.channel_top = s.point(0, base + (len(order) - 1) * PITCH + 0.3)[1]
         return self.heights
 
+    def route_gates(self, order, links=None):
+        """Tracks below the row for gates contacted below it."""
+        below = Row(self.sheet, self.x, self.y, -self.flip, self.kind)
+        below.stubs = self.gate_stubs
+        below.top = 0.52
+        return below.route(order, links), below
+
 
 def mim(sheet, x, y, w, l):
     """cap_mim_m3_1 of w by l with its lower left corner at x, y: met3 plate, capm, via3 to met4."""
@@ -295,9 +307,10 @@ def device_width(w, l, sources, gates, *rest):
     return snap(len(gates) * l + len(sources) * side_width(l))
 
 
-def place(sheet, x, y, flip, kind, devices, gap=0.4):
+def place(sheet, x, y, flip, kind, devices, gap=0.4, gates_below=False):
     """A row of devices from x, each (w, l, sources, gates, lvt), or a float for extra space."""
     row = Row(sheet, x, y, flip, kind)
+    row.gates_below = gates_below
     for device in devices:
         if isinstance(device, float):
             row.gap(device)
@@ -405,6 +418,22 @@ VHOLD_X = 23.2
 VSS_X = -23.8
 
 
+def end_tap(sheet, x, y0, y1):
+    """An upright ntap strip centred on x, contacted along its length in met1."""
+    sheet.rect("tap", x - 0.205, y0, x + 0.205, y1)
+    sheet.rect("nsdm", x - 0.335, y0 - 0.13, x + 0.335, y1 + 0.13)
+    count = int((y1 - y0 - 0.24 - 0.17) / 0.34) + 1
+    start = (y0 + y1) / 2 - (count - 1) * 0.34 / 2
+    for k in range(count):
+        sheet.square("licon", x, start + k * 0.34, 0.17)
+    sheet.rect("li", x - 0.085, y0 + 0.04, x + 0.085, y1 - 0.04)
+    count = int((y1 - y0 - 0.08 - 0.17) / 0.36) + 1
+    start = (y0 + y1) / 2 - (count - 1) * 0.36 / 2
+    for k in range(count):
+        sheet.mcon(x, start + k * 0.36)
+    sheet.rect("met1", x - 0.115, y0 + 0.04, x + 0.115, y1 - 0.04)
+
+
 def unit_row(sheet, x, y, nets, unit, pitch):
     """MIM units on one met3 plate, top plates strapped above or below by net."""
     for index, net in enumerate(nets):
@@ -457,9 +486,11 @@ def input_caps(sheet, y):
     col and ramp wires in met2. The gcol and gramp trunks leave the array at the
     bottom, at -GATE_X and GATE_X. Returns the top of the array.
     """
-    unit, pitch = 7.0, 9.4
+    # The rows stand further apart than the columns, so that the gcol and gramp
+    # straps in the gap between the two active rows stay 1.4 um apart.
+    unit, pitch, row_pitch = 7.0, 9.4, 10.4
     columns = [snap((i - 2.5) * pitch) for i in range(6)]
-    rows = [snap(y + j * pitch) for j in range(4)]
+    rows = [snap(y + j * row_pitch) for j in range(4)]
     plan = {(1, 2): "A", (2, 2): "B", (3, 2): "A", (4, 2): "B",
             (1, 1): "B", (2, 1): "A", (3, 1): "B", (4, 1): "A"}
     s = sheet.at(0, 0)
@@ -550,9 +581,9 @@ def preamp_rows(sheet, y):
     # input pair, ABBA over BAAB with end dummies, both rows in one well on the tail
     a, b = "gcol", "gramp"
     upper = (4.5, 1.2, ["tail", "tail", "out", "tail", "mirror", "tail", "mirror", "tail", "out", "tail", "tail"],
-             ["tail", a, a, b, b, b, b, a, a, "tail"], True)
+             ["taill", a, a, b, b, b, b, a, a, "tailr"], True)
     lower = (4.5, 1.2, ["tail", "tail", "mirror", "tail", "out", "tail", "out", "tail", "mirror", "tail", "tail"],
-             ["tail", b, b, a, a, a, a, b, b, "tail"], True)
+             ["taill", b, b, a, a, a, a, b, b, "tailr"], True)
     return mirror_row, upper, lower
 
 
@@ -636,27 +667,48 @@ def draw():
         s.vwire("met3", x, n_tracks["az"], mirror_tracks[net])
     y = mirror_row.channel_top
 
-    pair_order = ["tail", "out", "mirror", "gcol", "gramp"]
-    pair_links = {"tail": [TAIL_X], "out": [-OUT_X], "mirror": [OUT_X], "gcol": [-GATE_X], "gramp": [GATE_X]}
-    y_lower = snap(y + 0.6 + 5 * PITCH + 0.45 + 0.52 + 4.5)
-    lower_row = place(sheet, snap(-device_width(*lower) / 2), y_lower, -1, "p", [lower])
-    upper_row = place(sheet, snap(-device_width(*upper) / 2), y_lower + 1.15, 1, "p", [upper])
-    upper_row.tap("tail")
-    lower_tracks = lower_row.route(pair_order, pair_links)
-    upper_tracks = upper_row.route(pair_order, pair_links)
+    # The pair's gates are contacted on the inner side of each row and its
+    # drains on the outer side, so that no gate wire runs beside out or mirror.
+    pair_order = ["tail", "out", "mirror"]
+    pair_links = {"tail": [TAIL_X], "out": [-OUT_X], "mirror": [OUT_X]}
+    gate_links = {"gcol": [-GATE_X], "gramp": [GATE_X]}
+    y_lower = snap(y + 0.6 + 3 * PITCH + 0.45 + 0.2 + 4.5)
+    y_upper = snap(y_lower + 2 * (0.52 + 0.45 + 3 * PITCH + 0.15) + 0.6)
+    lower_row = place(sheet, snap(-device_width(*lower) / 2), y_lower, -1, "p", [lower], gates_below=True)
+    upper_row = place(sheet, snap(-device_width(*upper) / 2), y_upper, 1, "p", [upper], gates_below=True)
+
+    # well taps at both ends of the pair, on the tail
     left, right, _ = upper_row.extent
     s = sheet.at(0, 0)
-    s.rect("nwell", upper_row.x + left - 0.4, y_lower - 4.5 - 0.3, upper_row.x + right + 1.0, y_lower + 1.15 + 4.5 + 0.3)
+    # The end dummies' gates (taill, tailr) meet the taps in the gate channels.
+    for x, dummy in ((upper_row.x + left - 0.4 - 0.205, "taill"), (upper_row.x + right + 0.4 + 0.205, "tailr")):
+        end_tap(s, x, y_lower - 4.5, y_upper + 4.5)
+        upper_row.stubs.append(("tail", snap(x), 4.5 - 0.2))
+        for row in (upper_row, lower_row):
+            row.gate_stubs.append((dummy, snap(x), 0.2))
+    s.rect("nwell", upper_row.x + left - 1.2, y_lower - 4.5 - 0.3, upper_row.x + right + 1.2, y_upper + 4.5 + 0.3)
+    lower_tracks = lower_row.route(pair_order, pair_links)
+    upper_tracks = upper_row.route(pair_order, pair_links)
+    lower_gates, _ = lower_row.route_gates(["taill tailr", "gcol", "space", "gramp"], gate_links)
+    upper_gates, _ = upper_row.route_gates(["taill tailr", "gcol", "space", "gramp"], gate_links)
     y = upper_row.channel_top
 
     # tail row, fourteen units between end dummies
-    tail = (2.0, 1.0, ["vdd"] + ["vdd", "tail"] * 7 + ["vdd", "vdd"], ["vdd"] + ["vhold"] * 14 + ["vdd"])
-    tail_row = place(sheet, snap(-device_width(*tail) / 2), y + 1.6, 1, "p", [tail])
-    tail_row.tap("vdd")
+    # As in the pair, the gates (vhold) are contacted below the row and the
+    # drains (tail) above it, so that the held node sees no tail wire beside it.
+    tail = (2.0, 1.0, ["vdd"] + ["vdd", "tail"] * 7 + ["vdd", "vdd"], ["vddl"] + ["vhold"] * 14 + ["vddr"])
+    y_tail = snap(y + 0.6 + 2 * PITCH + 0.45 + 0.52 + 0.3)
+    tail_row = place(sheet, snap(-device_width(*tail) / 2), y_tail, 1, "p", [tail], gates_below=True)
     left, right, height = tail_row.extent
-    s = sheet.at(tail_row.x, tail_row.y)
-    s.rect("nwell", left - 0.4, -1.1, right + 1.0, height + 0.3)
-    tail_tracks = tail_row.route(["vdd", "tail", "vhold"], {"vdd": [VDD_X], "tail": [TAIL_X], "vhold": [VHOLD_X]})
+    s = sheet.at(0, 0)
+    for x, dummy in ((tail_row.x + left - 0.4 - 0.205, "vddl"), (tail_row.x + right + 0.4 + 0.205, "vddr")):
+        end_tap(s, x, y_tail, y_tail + height)
+        tail_row.stubs.append(("vdd", snap(x), height - 0.2))
+        tail_row.gate_stubs.append((dummy, snap(x), -0.2))
+    s.rect("nwell", tail_row.x + left - 1.2, y_tail - 0.3, tail_row.x + right + 1.2, y_tail + height + 0.3)
+    tail_tracks = tail_row.route(["tail", "vdd"], {"vdd": [VDD_X], "tail": [TAIL_X]})
+    hold_tracks_tail, _ = tail_row.route_gates(["vddl vddr", "vhold"], {"vhold": [VHOLD_X]})
+    tail_tracks["vhold"] = hold_tracks_tail["vhold"]
     y = tail_row.channel_top
 
     # long wires between the regions
