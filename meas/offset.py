@@ -28,11 +28,17 @@ def trip_levels(time, ramp, q):
     return up, down
 
 
-def measure(folder):
-    print(f"reading {folder}/offset.txt")
-    table = waves.read_table(os.path.join(folder, "offset.txt"), ["ramp_source", "q"])
+def read_trips(path):
+    """Up and down trip levels of a record of ramp_source and q."""
+    print(f"reading {path}")
+    table = waves.read_table(path, ["ramp_source", "q"])
     up, down = trip_levels(table["time"], table["ramp_source"], table["q"])
     print(f"trip levels {up * 1e3:.4f} mV up, {down * 1e3:.4f} mV down")
+    return up, down
+
+
+def measure(folder):
+    up, down = read_trips(os.path.join(folder, "offset.txt"))
     return {
         "vos_mv": (up + down) / 2 * 1e3,
         "vos_up_mv": up * 1e3,
