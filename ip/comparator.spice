@@ -35,23 +35,23 @@ xcbias vhold vdd sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 250 fF, sized from i
 xazcol gcol az out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ its Ron with Ccol sets the second pole
 xazramp gramp az mirror vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xazcol
 
-* output hold, Chold of 51 fF and Cout of 25 fF beside it
+* output hold, Chold of 38 fF and Cout of 25 fF beside it
 * Cout is smaller than Chold by the drain and wiring capacitance that out carries
 * over ref in the extracted core, so that both take the latch's kickback alike.
+* Both are as small as that balance allows, because out's capacitance sets the
+* preamp's lag behind the ramp (three and two units; four and three cost 4 ns).
 * The shorted dummy, half of xazh, takes back the channel charge that xazh
 * leaves on Chold. xazh is twice the minimum width so that the dummy can be minimum.
 xazh out azh ref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the dummy
 xazhdummy ref azhb ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of xazh
 xazhinvp azhb azh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for leakage
 xazhinvn azhb azh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-* Chold is four units of 12.7 fF and Cout two, interleaved in one row.
+* Chold is three units of 12.7 fF and Cout two, interleaved in one row.
 xchold1 ref vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335
 xchold2 ref vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335
 xchold3 ref vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335
-xchold4 ref vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335
 xcout1 out vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335
 xcout2 out vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335
-xcout3 out vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335
 
 * preamp and latch
 xpreamp gcol gramp mirror out vhold vdd vss preamp

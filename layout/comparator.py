@@ -451,7 +451,7 @@ def unit_row(sheet, x, y, nets, unit, pitch):
 def hold_caps(sheet, y):
     """Chold and Cout, equal units interleaved on one vss plate; returns the strap heights."""
     unit, pitch = 2.335, 3.175
-    nets = ["out", "ref", "ref", "out", "ref", "ref", "out"]
+    nets = ["ref", "out", "ref", "out", "ref"]
     x0 = snap(-(len(nets) - 1) * pitch / 2 - unit / 2)
     s = sheet.at(0, 0)
     unit_row(s, x0, y, nets, unit, pitch)

@@ -1,6 +1,6 @@
 # Comparator sizing
 
-The preamp is a PMOS-input five-transistor OTA. Its lag on a ramp is Rout times the out node capacitance (Cout of 38 fF plus about 35 fF of the pair's and the sink's drains, latch input and wire). This is A times C over gm, so a gain of 30 leaves gm as the only lever. The tail therefore has fourteen bias units.
+The preamp is a PMOS-input five-transistor OTA. Its lag on a ramp is Rout times the out node capacitance (Cout of 25 fF, the pair's and the sink's drains, the latch input and, in the drawn core, about 30 fF of wire). This is A times C over gm, so a gain of 30 leaves gm as the only lever. The tail therefore has fourteen bias units.
 
 Both gates are zeroed to the mirror's Vgs. At ss, -40 C and 1.62 V the zeroed level, the pair's Vsg, the tail's saturation voltage and a 200 mV common-mode rise at the reset level must all fit under vdd, so the mirror sits close to weak inversion.
 
@@ -54,9 +54,9 @@ Compare-mode sweep of the pair length with eight units and 60 fF on out, at 27 C
 | azh switch | nfet_01v8 | 0.84/0.15 | twice the dummy |
 | azh dummy | nfet_01v8, shorted | 0.42/0.15 | takes back the switch charge on Chold |
 | azh inverter | pfet_01v8, nfet_01v8 | 0.42/0.5, 0.42/0.15 | drives the dummy, L 0.5 for leakage |
-| Ccol, Cramp | cap_mim_m3_1 | 14 x 14 | 400 fF, top plate on the gate |
-| Chold | cap_mim_m3_1 | 4.85 x 4.85 | 50 fF |
-| Cout | cap_mim_m3_1 | 4.2 x 4.2 | 38 fF, so that out's total is near ref's |
+| Ccol, Cramp | cap_mim_m3_1 | four 7 x 7 units each | 413 fF, top plate on the gate |
+| Chold | cap_mim_m3_1 | three 2.335 x 2.335 units | 38 fF |
+| Cout | cap_mim_m3_1 | two 2.335 x 2.335 units | 25 fF, so that out's total with its drains and wiring is near ref's |
 
 ## Results
 
