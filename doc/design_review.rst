@@ -135,18 +135,27 @@ last column names the test and says what the latest sign-off run shows.
      - The budget is taken from the slow, hot crossing, kept as the row
        ``delay_slow_hot``, with margin for about 10 fF more on out.
      - ``delay`` at every corner and ``delay_slow_hot`` at ss, 1.62 V,
-       105 C; ``stability`` after every change of the tail. Met: 32.1 ns at ss, 33.0 ns at ss, 1.62 V, 105 C, about 3 ns (10 fF on out) of margin for the drawn core.
+       105 C; ``stability`` after every change of the tail. Met on the
+       extracted core: 35.8 ns at ss and 36.9 ns at ss, 1.62 V, 105 C. The
+       drawn core put about 26 fF of wiring on out, more than the 10 fF
+       budgeted; Chold and Cout were each cut by one unit to win it back
+       (doc/failures/extracted-edge-lag.md).
    * - R12
      - Tian's method runs on a hand copy of the comparator, which cannot
        follow the cell, and would measure a circuit without the drawn core's
        capacitance.
      - medium
      - The stability bench opens the loop in the comparator netlist as the
-       sign-off supplies it, so the cell is the only source. The
-       closed-loop method on the extracted core comes with the layout.
+       sign-off supplies it, so the cell is the only source. On the
+       extracted core the closed-loop method replaces it.
      - ``stability`` (rows ``autozero_stability`` and ``preamp_tail``) at
-       every corner and at ss, 1.62 V, 105 C. Met: 76.8 deg at ss, 74.4 deg at ss, 1.62 V, 105 C, after the az switches were widened to 0.84 um. The extracted core
-       does not exist yet.
+       every corner and at ss, 1.62 V, 105 C. The bench now measures the
+       closed-loop response of the zeroing loop on the extracted core,
+       with no break in the loop, and still prints Tian's figure beside it.
+       Met on the extracted core: 77.1 deg at ss (80.4 tt, 80.5 ff), and
+       75.6 deg at ss, 1.62 V, 105 C. On the schematic with its estimated
+       wire loads the two methods agreed within 0.3 deg at every corner
+       (sizing/comparator.md).
    * - S5
      - The noise bench referred the charge sampled on the gates when az
        opens through an AC divider, but Chold then stores the output that

@@ -197,7 +197,10 @@ def table(corners, model_run, values_path, plot_name):
 
     # runs behind each input
     lines += ["",
-              "The runs behind each input are given by the where and netlist columns of their values.",
+              "The runs behind each input are given by the where and netlist columns of their values. "
+              "The sign-off's netlist column reads schematic for a run in which any cell has no layout; "
+              "in the noise, offset and delay runs of a configuration whose comparator has a layout, "
+              "the comparator is simulated from its extraction and the other blocks from their schematics.",
               "",
               "| Corner | Model run | `noise` | `offset` | `delay` |",
               "|---|---|---|---|---|"]

@@ -19,31 +19,33 @@ The noise of the comparator is estimated with the sampled-charge method. Each ph
 
 ## Results
 
-Every figure below is from the schematic (every block as transistors with junction areas and estimated wire loads, simulated in ngspice 45), as read by the sign-off run of this revision (`signoff run signoff/dryreset.toml`, the run that `.ci/run` makes), unless the row says otherwise. The comparator core is not drawn yet, so no figure comes from an extracted layout, although the specification asks for the noise and delay rows on the extracted core. The worst corner is given where a row runs at several. The verdict of that run is `SIGNOFF PASS` on the schematic. The drawn core, its checks and its planted layout fault stay on the pending list in `signoff/pending` (`core_layout`, `fault_layout`), and the sign-off does not see them.
+The figures below are read from the sign-off runs of this revision, made on the working tree with `signoff run signoff/dryreset.toml` and `signoff run signoff/comparator.toml`, the runs that `.ci/run` makes. In every dryreset bench the comparator is simulated from the capacitance extraction of its drawn core, and every other block (pixel, column load, bias, the kit's buffers and nand2) from its schematic with junction areas. The sign-off's own table calls these figures "on the schematic" because some cells have no layout; the From column says what each figure comes from. Where a row runs at several corners the table gives tt, ss and ff.
 
-| Row | Limit | Figure | Worst at | State |
-|---|---|---|---|---|
-| Comparator noise at the column, 105 C (`noise`) | at most 400 uV | 172 (ss), 203 (tt), 261 uV (ff) | ff | met on the schematic, estimate from .noise and a transient |
-| Residual offset, \|mean\| + 3 sigma of 30 samples (`offset`) | within 3 mV | 1.35 (tt), 1.26 (ss), 1.92 mV (ff) | ff | met |
-| Delay, ramp crossing to latched output (`delay`) | at most 40 ns | 30.3 (tt), 32.1 (ss), 22.0 ns (ff) | ss | met on the schematic |
-| Delay at ss, 1.62 V, 105 C, a crossing of the ranges (`delay_slow_hot`, the project's row) | at most 40 ns | 33.0 ns | ss, 105 C | met on the schematic |
-| Wake-up to the first valid decision (`wakeup`) | at most 2 us | 1.49 us | ss | met |
-| Power-down current, ff, 1.98 V, 105 C (`standby`) | at most 200 nA | 79.9 nA | ff | met |
-| Active power, tt (`power`) | at most 100 uW | 81.6 uW | tt | met |
-| Column swing, ss, 1.62 V, -40 C (`column_swing`) | at least 200 mV | 264 mV | ss | met |
-| Model reset noise against transistors (`model_reset_noise`) | within 10% | -0.3% (tt), -0.5% (ss), -2.2% (ff) | ff | met, model against schematic |
-| Double-sampled code error, typical (`function_typical`) | within 1 step | +0.17 to +0.35 steps | tt | met |
-| Latched edges after their crossings, typical (`edges_typical`) | -10 to 40 ns | 26 to 30 ns | tt | met |
-| Double-sampled code error, every corner (`function`) | within 1 step | -0.80 to +0.58 steps | ff | met |
-| Auto-zero loop phase margin (`autozero_stability`) | at least 60 deg | 76.8 deg | ss | met |
-| Bias start-up, worst of three runs (`bias_startup`) | at most 1000 ns | 477 ns | ss | met |
-| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | RTL in Icarus | met |
-| Sequencer through the stock flow | no violation, no negative slack | 0 violations, setup +0.74 ns, hold +0.17 ns | flow's slow and fast corners | met |
-| Stretch: comparator noise | at most 300 uV | 261 uV | ff | met on the schematic (gates nothing) |
+The last `.ci/run` printed `SIGNOFF OPEN` for dryreset and `SIGNOFF PASS` for the comparator. dryreset is therefore not signed off: the only failing row is `offset` at ff, which stays on `signoff/pending` with its best figure, 4.86 mV, as a row that analysis and three recorded attempts show out of reach in this topology (doc/failures/offset-mismatch-ff.md).
 
-The conversion bench converts two rows back to back, the first with about 200 mV of signal. At tt the codes are 11 and 225 for the first row and 11 and 51 for the second, against column differences of 213.7 and 39.8 steps. The project's own rows from the design review are met in the same run: the systematic offset with mismatch off (-0.10 mV at ff, limit 0.3 mV), the column's distance from final at az opening (0.14 mV at tt, limit 1 mV), the held tail against the settled bias (+0.78% at tt, limit 1%), settle falling 460 ns before az opens (at least 100 ns), no latch clock edge while zeroing or in power-down, q low at each ready edge, the preamp tail current (19.7 uA at ss, at least 8 uA) and the latch clock order through d_cosim.
+| Row | Limit | tt | ss | ff | From | State |
+|---|---|---|---|---|---|---|
+| Comparator noise at the column, 105 C (`noise`) | at most 400 uV | 234 uV | 192 uV | 315 uV | extracted core, estimate from .noise and a transient | met |
+| Residual offset, \|mean\| + 3 sigma of 30 samples (`offset`) | within 3 mV | 1.78 mV | 1.65 mV | 4.86 mV | extracted core | missed at ff, pending |
+| Delay, ramp crossing to latched output (`delay`) | at most 40 ns | 33.2 ns | 35.8 ns | 21.5 ns | extracted core | met |
+| Delay at ss, 1.62 V, 105 C (`delay_slow_hot`, the project's row) | at most 40 ns | | 36.9 ns | | extracted core | met |
+| Wake-up to the first valid decision (`wakeup`) | at most 2 us | 1.56 us | 1.58 us | 1.56 us | extracted core | met |
+| Power-down current, ff, 1.98 V, 105 C (`standby`) | at most 200 nA | | | 77.2 nA | extracted core | met |
+| Active power, tt (`power`) | at most 100 uW | 97.4 uW | | | extracted core | met, 2.6% margin |
+| Column swing, ss, 1.62 V, -40 C (`column_swing`) | at least 200 mV | | 264 mV | | schematic (no comparator in the bench) | met |
+| Model reset noise against transistors (`model_reset_noise`) | within 10% | -0.3% | -0.5% | -2.2% | model against the pixel's schematic | met |
+| Double-sampled code error, typical (`function_typical`) | within 1 step | -0.99 to -0.61 steps | | | extracted core | met, little margin |
+| Latched edges after their crossings, typical (`edges_typical`) | -10 to 40 ns | 28.4 to 38.1 ns | | | extracted core | met |
+| Double-sampled code error, every corner (`function`) | within 1 step | -0.99 to -0.61 | -0.21 to +0.66 | 0.00 to +0.01 | extracted core | met |
+| Auto-zero loop phase margin, closed-loop method (`autozero_stability`) | at least 60 deg | 80.4 deg | 77.1 deg | 80.5 deg | extracted core | met |
+| Bias start-up, worst of three runs (`bias_startup`) | at most 1000 ns | 469 ns | 477 ns | 259 ns | schematic (bias alone) | met |
+| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | | | RTL in Icarus | met |
+| Sequencer through the stock flow | no violation, no negative slack | 0 violations, setup +0.74 ns, hold +0.17 ns | | | flow's slow and fast corners | met |
+| Stretch: comparator noise | at most 300 uV | 234 uV | 192 uV | 315 uV | extracted core | missed at ff (gates nothing) |
 
-Three planted faults are rerun by the sign-off in a copy of the project, and each must fail its row: a disconnected bias start-up device (`bias_startup`), a sequencer that moves latch_en on the rising clock edge (`sequencer_bench`) and a pixel follower drawn 0.8 um wide instead of 8 um (`column_swing`), which also moves the model's C2 from 5.1 to 0.5 fF. All three were caught in the last run. The runs at the crossings of the specification's ranges are in doc/corner_crossings.md. One case misses there and stays on the pending list (`model_crossing_ss_hot`): at ss, 1.62 V, 105 C the reset-noise model reads +22.1% against the transistors. The model's double-sampled histograms (`make histograms`, 10^6 conversions a corner) are in doc/cds_histograms.md.
+The project's own rows from the design review are met in the same run: the systematic offset with mismatch off (+0.20, +0.11 and +0.003 mV at tt, ss and ff, limit 0.3 mV), the column's distance from final at az opening (0.15 mV at tt, limit 1 mV), the held tail against the settled bias (-0.68% at ss, limit 1%), settle falling 460 ns before az opens (at least 100 ns), no latch clock edge while zeroing or in power-down, q low at each ready edge, the preamp tail current (19.7 uA at ss, at least 8 uA) and the latch clock order through d_cosim. The comparator's own configuration reads its trip point on the extracted core alone at +0.20, +0.23 and +0.20 mV (tt, ss, ff; its own limit 0.3 mV), and the symmetry of its extraction: 47.3 and 47.0 fF of wiring on gcol and gramp (0.54% apart, its own limit 2%), Ccol and Cramp of 413.3 fF each (ratio 1.000), and 26.1 fF on out against 12.3 fF on ref, which Cout and Chold balance by their difference. Magic's and KLayout's DRC find no error and netgen's LVS matches. The core is 64.5 by 121.2 um (7815 um2).
+
+Four planted faults are rerun by the sign-off in a copy of the project, and each must fail its check: a disconnected bias start-up device (`bias_startup`), a sequencer that moves latch_en on the rising clock edge (`sequencer_bench`), a pixel follower drawn 0.8 um wide instead of 8 um (`column_swing`), which also moves the model's C2 from 5.1 to 0.5 fF, and, in the comparator's configuration, a pair finger whose gate the layout script straps to gramp (caught by LVS). All four were caught. The runs at the crossings of the specification's ranges are in doc/corner_crossings.md, with the core's benches rerun on the extracted core. One case misses there and stays on the pending list (`model_crossing_ss_hot`): at ss, 1.62 V, 105 C the reset-noise model reads +22.1% against the transistors. The model's double-sampled histograms (`make histograms`, 10^6 conversions a corner) are in doc/cds_histograms.md.
 
 ![Two rows at typical](doc/conversion_tt.png)
 
@@ -73,6 +75,7 @@ This installs the Python packages, builds the sequencer and passes the tests (th
 | meas/ | the measurements that read the benches' waveforms, and the stability command bench |
 | model/ | the pixel reset-noise model, its command bench and the CDS histograms |
 | flow/ | the sequencer through the kit's stock OpenROAD flow |
+| layout/ | the gdstk script that draws the comparator core, and its plot |
 | sizing/ | gm/ID and delay sweeps, run by hand with `sizing/run.sh`, and the configuration for the runs at the crossings |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the datasheet, the design review and the notes on design failures |

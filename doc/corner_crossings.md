@@ -1,6 +1,6 @@
 # Runs at the crossings of the ranges
 
-The locked corners pair the slow process with 1.62 V and -40 C and the fast process with 1.98 V and 105 C. Before the corners count as closed, each block's shortest bench is run once more, outside CI, at the crossings that the specification's ranges allow. The runs use sizing/crossings.toml, which includes the sign-off configuration and adds two corners that set the passives (res_high_po and cap_mim_m3_1) against the transistors. Every figure comes from the schematic, because the comparator core has no layout yet. Each run was made from the project's root as `signoff sim sizing/crossings.toml BENCH --corner CORNER [--at NAME=VALUE] -j 1 --out RUN`, one bench at one crossing a run, with the offset bench at `--samples 0` (mismatch off). You can repeat any row with the options of its crossing:
+The locked corners pair the slow process with 1.62 V and -40 C and the fast process with 1.98 V and 105 C. Before the corners count as closed, each block's shortest bench is run once more, outside CI, at the crossings that the specification's ranges allow. The runs use sizing/crossings.toml, which includes the sign-off configuration and adds two corners that set the passives (res_high_po and cap_mim_m3_1) against the transistors. The table under Results comes from the schematic of the revision before the core was drawn. The benches that bear on the core were then run again on the extracted core, and their figures are under "On the extracted core". Each run was made from the project's root as `signoff sim sizing/crossings.toml BENCH --corner CORNER [--at NAME=VALUE] -j 1 --out RUN`, one bench at one crossing a run, with the offset bench at `--samples 0` (mismatch off). You can repeat any row with the options of its crossing:
 
 - ss hot: ss, 1.62 V, 105 C, passives high (`--corner ss --at temp=105`)
 - ff low supply: ff, 1.62 V, 105 C, passives low (`--corner ff --at vdd=1.62`)
@@ -88,6 +88,30 @@ The standby, power and column swing rows are tied to one corner in the sign-off 
 | noise | ff_passive_high | `vn_uv` 219 uV | at most 400 uV (stretch 300 uV) | met, stretch met |
 
 Where a figure is a range, the bench printed one value for each converted row or latched edge, and the limit holds every value. The noise row sets its own temperature of 105 C, so at ss_passive_low the noise bench ran hot. The `delay_slow_hot` row adds a 105 C point in the same way. The mismatch row of the offset bench (30 samples, within 3 mV) was not run at the crossings.
+
+## On the extracted core
+
+These runs simulate the comparator from the capacitance extraction of the drawn core (`layout/comparator.py`, Chold of three units and Cout of two), with every other block from its schematic. They were made with the same command lines as above, from commit a479b1e, one bench at one crossing a run: noise and delay at the two crossings with 105 C and 1.62 V, the offset with mismatch off at the four crossings, and stability at all five.
+
+| Bench | Crossing | Figure | Limit | State |
+|---|---|---|---|---|
+| noise | ss hot | `vn_uv` 192 uV | at most 400 uV (stretch 300 uV) | met, stretch met |
+| noise | ff low supply | `vn_uv` 313 uV | at most 400 uV (stretch 300 uV) | met, stretch missed |
+| delay | ss hot | `delay_ns` 36.9 ns | at most 40 ns | met |
+| delay | ff low supply | `delay_ns` 22.6 ns | at most 40 ns | met |
+| offset | ss hot | `vos_mv` +0.203 mV | within 0.3 mV (`offset_systematic`) | met |
+| offset | ff low supply | `vos_mv` -0.044 mV | within 0.3 mV (`offset_systematic`) | met |
+| offset | ss_passive_low | `vos_mv` +0.105 mV | within 0.3 mV (`offset_systematic`) | met |
+| offset | ff_passive_high | `vos_mv` -0.047 mV | within 0.3 mV (`offset_systematic`) | met |
+| stability | ss hot | `phase_margin_deg` 75.6 deg (Tian's method 75.2) | at least 60 deg | met |
+| stability | ff low supply | `phase_margin_deg` 76.8 deg (76.4) | at least 60 deg | met |
+| stability | ss_passive_low | `phase_margin_deg` 70.5 deg (70.0) | at least 60 deg | met |
+| stability | ff_passive_high | `phase_margin_deg` 83.4 deg (83.2) | at least 60 deg | met |
+| stability | ff cold low supply | `phase_margin_deg` 78.1 deg (77.7) | at least 60 deg | met |
+| stability | ss hot | `tail_current_ua` 28.3 uA | at least 8 uA (`preamp_tail`) | met |
+| stability | ff low supply | `tail_current_ua` 36.3 uA | at least 8 uA (`preamp_tail`) | met |
+
+The phase margin is the closed-loop method's. The figure in brackets is what the same bench prints from Tian's method on the same extracted netlist. The noise at ff low supply is the worst of these runs: the preamp's gain from its gates is 12.8 there, against 24.8 at ss hot, so the azh and compare terms (195 and 245 uV) are referred through a lower gain. The mismatch row of the offset bench and the wakeup, standby, active, conversion, model, startup and column benches were not rerun at the crossings on the extracted core; their figures above are the schematic's.
 
 ## Misses
 

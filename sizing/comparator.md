@@ -79,7 +79,7 @@ The stability bench reads the zeroing loop's phase margin from the comparator ex
 
 The bench also fits the closed loop's characteristic polynomial, taken as 1 + 1/T, with a quadratic over an octave on each side of its natural frequency. It prints the natural frequency, the damping and the margin that the two-pole relation gives for that damping (`natural_frequency_hz`, `damping`, `two_pole_margin_deg`). This estimate reads 3.7 to 7.6 deg below the return ratio, because the loop's first pole lies near 1 MHz rather than at the origin, and because the preamp's further poles and zeros make 1 + 1/T depart from a quadratic within the fitted band. Use it to follow the damping from one corner to the next, not for the row.
 
-Tian's probe still runs in the same deck on a copy of the cell opened at the gcol terminal of xazcol, and its margin is printed as `tian_phase_margin_deg`. Each of the two comparators has its own bias, switch buffers, column and ramp, so they share only ideal sources. The closed-loop figure reads 0.2 to 0.3 deg above Tian's, because the closed-loop method counts every capacitance between gcol and out (such as the pair's gate-drain overlap) as return path, while Tian's probe leaves it inside the preamp. A larger coupling between the two nets in the extracted core will widen this gap. Both methods need gcol and out to keep their labels in the extracted netlist, and the bench fails if the switch between them cannot be found.
+Tian's probe still runs in the same deck on a copy of the cell opened at the gcol terminal of xazcol, and its margin is printed as `tian_phase_margin_deg`. Each of the two comparators has its own bias, switch buffers, column and ramp, so they share only ideal sources. The closed-loop figure reads 0.2 to 0.3 deg above Tian's, because the closed-loop method counts every capacitance between gcol and out (such as the pair's gate-drain overlap) as return path, while Tian's probe leaves it inside the preamp. On the extracted core the gap is 0.4 to 0.5 deg (last two rows), because the drawn core adds wiring between the two nets. Both methods need gcol and out to keep their labels in the extracted netlist, and the bench fails if the switch between them cannot be found.
 
 | Corner | Closed loop (deg) | Tian (deg) | Two-pole estimate (deg) | Run | Netlist |
 |---|---|---|---|---|---|
@@ -87,3 +87,5 @@ Tian's probe still runs in the same deck on a copy of the cell opened at the gco
 | ss | 77.0 | 76.8 | 70.8 | same run | schematic with its estimated wire loads |
 | ff | 79.3 | 79.1 | 75.6 | same run | schematic with its estimated wire loads |
 | ss, 105 C | 74.7 | 74.4 | 67.2 | `signoff sim signoff/dryreset.toml stability --corner ss --at temp=105 --schematic --out /tmp/stab/sshot -j 1` | schematic with its estimated wire loads |
+| ss, 105 C | 75.6 | 75.2 | 68.6 | `signoff sim sizing/crossings.toml stability --corner ss --at temp=105 -j 1` | extracted core, Chold of three and Cout of two units |
+| ss_passive_low | 70.5 | 70.0 | 64.9 | `signoff sim sizing/crossings.toml stability --corner ss_passive_low -j 1` | extracted core, same revision |

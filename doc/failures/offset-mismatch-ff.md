@@ -19,6 +19,15 @@ The schematic of this revision misses too: it reads 3.43 mV at ff, or 3.14 mV wi
 
    A quarter off the extracted 1.6 mV would still leave about 3.9 mV at 3 sigma. The longer pair would also slow the latch, while `delay_slow_hot` reads 39.9 ns against 40 ns. It was not applied.
 
+## Why the row is out of reach in this topology
+
+The noise bench on the extracted core reads the preamp's gain from its gates to out as 24.8 at ss, 1.62 V, 105 C and 12.8 at ff, 1.98 V, 105 C, with column dividers of 0.66 and 0.60. The latch's mismatch is referred to the column through that gain, so at ff the row needs about 4.9/3, or 1.6 times, the present gain, or a latch whose own sigma is 1.6 times lower. The schematic without wire loads, whose gain at ff is 18.3, reads 3.30 mV at ff in the same revision, so a tidier drawing alone would not close the row either.
+
+- **Gain.** While az is closed the pair's gate is tied to its drain, so the zeroing loop sets the pair's Vsd equal to its Vsg, about 0.36 V at ff. The pair's gds therefore sets the gain at ff. A cascode on the mirror side raises only the sink's output resistance. A cascode on the pair has no room, because out must sit at the zeroed gate level. A longer pair lowers the column divider by its own gate and Miller capacitance (see preamp-gain-lag.md, 19.3 against 18.9 with a 40/1.4 um pair).
+- **Latch.** Cutting the latch's sigma by 1.6 times needs about 2.6 times the input pair's area, since the screen in attempt 3 puts most of the latch's variance in its pair. Its gate capacitance then loads out and ref, and the delay rows, which the drawn core already brings within a few nanoseconds of their 40 ns, take the cost.
+
+More gain at ff therefore needs a change of the architecture's block list, such as a second gain stage after the preamp or offset storage at the preamp's output. That is left for a later revision.
+
 ## State
 
-The row stays on the pending list as `dryreset:spec:offset` with its best figure, 5.29 mV on the extracted core. The next step is more column-to-output gain at ff, 105 C, such as a cascode on out, which would also take the gcol-to-out coupling out of the input divider. A lower offset of the latch itself, from a pair of larger area with a faster tail, would help as well.
+The row stays on the pending list as `dryreset:spec:offset` and is printed as unmet with its best figure. Chold and Cout were later each cut by one unit (see extracted-edge-lag.md). The sign-off run of that revision reads 4.86 mV at ff (bounds -4.86 and +4.04 mV), 1.78 mV at tt and 1.65 mV at ss; that is the figure on the pending list.
