@@ -1,6 +1,6 @@
 # Comparator sizing
 
-The preamp is a PMOS-input five-transistor OTA. Its lag on a ramp is Rout times the out node capacitance (Cout of 25 fF, the pair's and the sink's drains, the latch input and, in the drawn core, about 30 fF of wire). This is A times C over gm, so a gain of 30 leaves gm as the only lever. The tail therefore has fourteen bias units.
+The preamp is a PMOS-input five-transistor OTA. Its lag on a ramp is Rout times the out node capacitance (Cout of 25 fF, the pair's and the sink's drains, the latch input and, in the drawn core, about 26 fF of wire). This is A times C over gm, so a gain of 30 leaves gm as the only lever. The tail therefore has fourteen bias units.
 
 Both gates are zeroed to the mirror's Vgs. At ss, -40 C and 1.62 V the zeroed level, the pair's Vsg, the tail's saturation voltage and a 200 mV common-mode rise at the reset level must all fit under vdd, so the mirror sits close to weak inversion.
 

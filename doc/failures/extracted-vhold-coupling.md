@@ -1,6 +1,6 @@
 # Held tail pulled by switch lines in the first extraction
 
-On the first extraction of the drawn core the wake-up bench (`signoff sim signoff/dryreset.toml wakeup --corner ss`) read the held tail 6.5% below the settled bias at ss, against the project's 1% (`wakeup_tail_hold`). The schematic read +0.65%.
+On the first extraction of the drawn core the wake-up bench (`signoff sim signoff/dryreset.toml wakeup --corner ss`) read the held tail 6.5% below the settled bias at ss, against the project's 1% (`wakeup_tail_hold`). The schematic of that revision read +0.65%.
 
 ## Cause
 
@@ -15,4 +15,4 @@ vhold floats on Cbias (250 fF) from the fall of settle to the end of the row, so
 - vhold joins the rows at their outer end, where no settle line crosses its tracks.
 - The tail row's gates are contacted on the side away from its drains, as the pair's are.
 
-The same bench on the drawn core of the last sign-off run then read -0.70% at ss and +0.09% at ff, within 1%.
+After the fix the sign-off run of commit a64ac6f read -0.70% at ss and +0.09% at ff, within 1%, and the run of this revision reads -0.68% and +0.10%.
