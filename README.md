@@ -21,7 +21,7 @@ The noise of the comparator is estimated with the sampled-charge method. Each ph
 
 The figures below are read from the sign-off runs of this revision, made on the working tree with `signoff run signoff/dryreset.toml` and `signoff run signoff/comparator.toml`, the runs that `.ci/run` makes. In every dryreset bench the comparator is simulated from the capacitance extraction of its drawn core, and every other block (pixel, column load, bias, the kit's buffers and nand2) from its schematic with junction areas. The sign-off's own table calls these figures "on the schematic" because some cells have no layout; the From column says what each figure comes from. Where a row runs at several corners the table gives tt, ss and ff.
 
-The last `.ci/run` (a clean clone of commit e8c361b with an empty HOME; later commits change only documents) printed `SIGNOFF OPEN` for dryreset and `SIGNOFF PASS` for the comparator, with the figures below. It took 32.5 minutes, over the 30 minutes that a CI run should take; the 93 transient runs of the offset bench on the extracted core take most of it. dryreset is therefore not signed off: the only failing row is `offset` at ff, which stays on `signoff/pending` with its best figure, 4.86 mV, as a row that analysis and three recorded attempts show out of reach in this topology (doc/failures/offset-mismatch-ff.md).
+The last `.ci/run` (a clean clone of commit e8c361b with an empty HOME; later commits change only documents) printed `SIGNOFF OPEN` for dryreset and `SIGNOFF PASS` for the comparator, with the figures below. It took 32.5 minutes, over the 30 minutes that a CI run should take; the spec check of dryreset, whose benches simulate the extracted core, took 1874 s of it. The time of each bench within that was not read. dryreset is therefore not signed off: the only failing row is `offset` at ff, which stays on `signoff/pending` with its best figure, 4.86 mV, as a row that analysis and three recorded attempts show out of reach in this topology (doc/failures/offset-mismatch-ff.md).
 
 | Row | Limit | tt | ss | ff | From | State |
 |---|---|---|---|---|---|---|
