@@ -14,7 +14,7 @@ all: rtl layout
 setup:
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check pytest numpy gdstk
 
-rtl: $(BUILD)/sequencer.vvp
+rtl: $(BUILD)/sequencer.vvp $(BUILD)/offset_ramp.vvp
 
 # Draw the comparator core
 layout: build/gds/comparator.gds
@@ -24,6 +24,11 @@ build/gds/comparator.gds: layout/comparator.py
 
 # Compile the sequencer alone, so that d_cosim finds it as the only top module
 $(BUILD)/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p $(BUILD)
+	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+# Compile the offset bench's ramp control
+$(BUILD)/offset_ramp.vvp: tb/offset_ramp.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 

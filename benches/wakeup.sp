@@ -32,7 +32,11 @@ vreplicahold replica_hold 0 0.6
 xreplicabias replica_bias xdut.vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 vreplicabias replica_bias 0 0.6
 
-.tran 100p {row1+2.6u}
+* solver settings
+* ngspice cuts trtol to 1 for the d_cosim sequencer, which keeps the steps short
+* at every clock and switch edge, so the step between edges can grow to 1 ns.
+.option klu
+.tran 100p {row1+2.6u} 0 1n
 .save v(xdut.pd) v(xdut.settle) v(xdut.az) v(xdut.azh) v(qout) v(xdut.col) v(vdd) i(vreplicahold) i(vreplicabias)
 
 .control

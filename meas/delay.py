@@ -41,6 +41,7 @@ def delays(time, ramp, q, count=CROSSINGS):
 
 
 def measure(folder):
+    waves.check_operating_point(os.path.join(folder, "run.log"))
     print(f"reading {folder}/delay.txt")
     table = waves.read_table(os.path.join(folder, "delay.txt"), ["ramp_source", "q"])
     values = delays(table["time"], table["ramp_source"], table["q"]) * 1e9

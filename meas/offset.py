@@ -37,8 +37,51 @@ def read_trips(path):
     return up, down
 
 
+ZERO = 0.6
+SLOPE = 0.01e-3 / 1e-9
+SLOPE_WINDOW = 10e-9
+
+
+def seek_crossings(time, ramp, q, rise, fall, fast, done):
+    """Ramp levels, relative to the auto-zero level, at which q flips on the slow passes.
+
+    The ramp control seeks the trip point fast, then crosses it slowly once
+    each way. Only flips while the ramp moves slowly count.
+    """
+    if not numpy.any(done > 0.5):
+        raise waves.MeasureError("the ramp control never finished its sweep")
+    threshold = waves.midpoint(q)
+    slow_rise = (rise > 0.5) & (fast < 0.5)
+    slow_fall = (fall > 0.5) & (fast < 0.5)
+
+    # Take the first flip of each direction during a slow pass.
+    levels = []
+    for direction, slow, name in ((1, slow_rise, "rise"), (-1, slow_fall, "fall")):
+        flips = [when for when in waves.crossings(time, q, threshold, direction)
+                 if slow[min(numpy.searchsorted(time, when), len(time) - 1)]]
+        if not flips:
+            raise waves.MeasureError(f"q does not {name} while the ramp {name}s slowly")
+        when = flips[0]
+
+        # Check the slope that the crossing saw.
+        if when - SLOPE_WINDOW < time[0]:
+            raise waves.MeasureError("crossing too early to read its slope")
+        slope = (waves.value_at(time, ramp, when) - waves.value_at(time, ramp, when - SLOPE_WINDOW)) / SLOPE_WINDOW
+        if not 0.9 * SLOPE < slope * direction < 1.05 * SLOPE:
+            raise waves.MeasureError(f"ramp slope {slope * 1e-6:.4g} mV/ns at the {name} of q, not {direction * SLOPE * 1e-6:g}")
+        levels.append(waves.value_at(time, ramp, when) - ZERO)
+    return tuple(levels)
+
+
+
 def measure(folder):
-    up, down = read_trips(os.path.join(folder, "offset.txt"))
+    waves.check_operating_point(os.path.join(folder, "run.log"))
+    path = os.path.join(folder, "offset.txt")
+    print(f"reading {path}")
+    names = ["ramp_source", "q", "rise", "fall", "fast", "done"]
+    table = waves.read_table(path, names)
+    up, down = seek_crossings(table["time"], *(table[name] for name in names))
+    print(f"trip levels {up * 1e3:.4f} mV up, {down * 1e3:.4f} mV down")
     return {
         "vos_mv": (up + down) / 2 * 1e3,
         "vos_up_mv": up * 1e3,

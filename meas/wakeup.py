@@ -1,8 +1,10 @@
 """Wake-up time from power-down release to the first valid decision"""
 
+import os
+
 import numpy
 
-from meas.waves import MeasureError, crossings, first_crossing, main, read_table, settle_time, value_at
+from meas.waves import MeasureError, check_operating_point, crossings, first_crossing, main, read_table, settle_time, value_at
 
 VECTORS = ["pd", "settle", "az", "azh", "q", "col", "tail_hold", "tail_bias"]
 
@@ -10,6 +12,8 @@ VECTORS = ["pd", "settle", "az", "azh", "q", "col", "tail_hold", "tail_bias"]
 COLUMN_BAND = 1e-3
 # the final level is a straight line fitted over this last stretch of the record
 FINAL_SPAN = 300e-9
+# points of the even time grid that the last stretch is read on
+FINAL_POINTS = 3001
 # az stores the column as its edge starts, read this long before the edge's midpoint
 SAMPLE_LEAD = 1e-9
 
@@ -32,10 +36,13 @@ def measure_table(table, threshold):
 
     # Dark current on fd makes the column drift slowly when hot, so the final
     # level is the line that the column follows at the end, not a constant.
+    # Fit it on an even time grid, because the solver crowds its steps around
+    # the clock edges where the latch kicks the column.
     end = time > time[-1] - FINAL_SPAN
     if numpy.count_nonzero(end) < 3:
         raise MeasureError("record too short for a final column level")
-    drift, offset = numpy.polyfit(time[end], table["col"][end], 1)
+    grid = numpy.linspace(time[-1] - FINAL_SPAN, time[-1], FINAL_POINTS)
+    drift, offset = numpy.polyfit(grid, numpy.interp(grid, time, table["col"]), 1)
     error = table["col"] - (drift * time + offset)
     settled = settle_time(time, error, 0.0, COLUMN_BAND, after=release)
     if settled > time[-1] - FINAL_SPAN:
@@ -50,7 +57,7 @@ def measure_table(table, threshold):
         raise MeasureError("settle opens after az opens")
     sample = az_open - SAMPLE_LEAD
     held = value_at(time, table["tail_hold"], sample)
-    settled_tail = float(numpy.mean(table["tail_bias"][end]))
+    settled_tail = float(numpy.mean(numpy.interp(grid, time, table["tail_bias"])))
     if settled_tail <= 0:
         raise MeasureError("no current in the bias line's replica")
     droop = value_at(time, table["tail_hold"], time[-1]) / held - 1
@@ -69,7 +76,8 @@ def measure_table(table, threshold):
 
 
 def measure(folder):
-    table = read_table(f"{folder}/wakeup.txt", VECTORS + ["vdd"])
+    check_operating_point(os.path.join(folder, "run.log"))
+    table = read_table(os.path.join(folder, "wakeup.txt"), VECTORS + ["vdd"])
     threshold = 0.5 * float(numpy.median(table["vdd"]))
     return measure_table(table, threshold)
 

@@ -110,6 +110,25 @@ def settle_time(time, value, final, tolerance, after=-math.inf):
     return float(time[last + 1])
 
 
+# ngspice falls back to a transient from a guessed state when the operating
+# point fails, and says so only in these lines of its log.
+FAILED_OPERATING_POINT = ["Transient op started", "The operating point could not be simulated successfully"]
+
+
+def check_operating_point(path):
+    """Fail a run that did not start from a solved operating point."""
+    try:
+        with open(path, errors="replace") as handle:
+            log = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from error
+    if "Initial Transient Solution" not in log:
+        raise MeasureError(f"{path}: no initial transient solution")
+    for line in FAILED_OPERATING_POINT:
+        if line in log:
+            raise MeasureError(f"{path}: the operating point was not solved ({line})")
+
+
 def report(figures):
     """Print figures as name = number, the form the sign-off reads.
 

@@ -1,6 +1,7 @@
 """Tests of the delay measurement"""
 
 import os
+import shutil
 
 import numpy
 import pytest
@@ -11,6 +12,13 @@ from meas.waves import MeasureError
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 ZERO = 0.6
 PERIOD = 201e-9
+
+SOLVED_LOG = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+
+Initial Transient Solution
+--------------------------
+"""
 
 
 def sweep(delays, step=0.1e-9):
@@ -79,19 +87,52 @@ def test_flat_output_fails():
         delay.delays(time, ramp, numpy.zeros_like(q))
 
 
-def test_record_file():
+def run_folder(folder, case, log=SOLVED_LOG):
+    """A run folder holding a stored record and the given ngspice log."""
+    shutil.copy(os.path.join(CASES, case, "delay.txt"), folder)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(log)
+    return str(folder)
+
+
+def test_record_file(tmp_path):
     print("reading a short record with the last delay the worst")
-    figures = delay.measure(os.path.join(CASES, "delay_worst_last"))
+    figures = delay.measure(run_folder(tmp_path, "delay_worst_last"))
     assert figures["delay_ns"] == pytest.approx(30.0, abs=0.6)
     assert figures["delay_best_ns"] == pytest.approx(21.0, abs=0.6)
     assert figures["delay_spread_ns"] == pytest.approx(9.0, abs=1.2)
 
 
-def test_garbled_file_fails():
+def test_garbled_file_fails(tmp_path):
     with pytest.raises(MeasureError):
-        delay.measure(os.path.join(CASES, "delay_garbled"))
+        delay.measure(run_folder(tmp_path, "delay_garbled"))
 
 
 def test_missing_file_fails(tmp_path):
+    (tmp_path / "run.log").write_text(SOLVED_LOG)
+    with pytest.raises(MeasureError):
+        delay.measure(str(tmp_path))
+
+
+def test_transient_op_fails(tmp_path):
+    print("checking a run that fell back to a transient operating point")
+    log = SOLVED_LOG.replace("Initial", "Note: Transient op started\nTransient op finished successfully\n\nInitial")
+    with pytest.raises(MeasureError, match="Transient op started"):
+        delay.measure(run_folder(tmp_path, "delay_worst_last", log))
+
+
+def test_unsolved_op_fails(tmp_path):
+    log = SOLVED_LOG + "Error: The operating point could not be simulated successfully.\n"
+    with pytest.raises(MeasureError, match="could not be simulated"):
+        delay.measure(run_folder(tmp_path, "delay_worst_last", log))
+
+
+def test_log_without_solution_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no initial transient solution"):
+        delay.measure(run_folder(tmp_path, "delay_worst_last", "Circuit: delay bench\n"))
+
+
+def test_missing_log_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "delay_worst_last", "delay.txt"), tmp_path)
     with pytest.raises(MeasureError):
         delay.measure(str(tmp_path))
