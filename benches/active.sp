@@ -16,11 +16,19 @@ vrampsrc rampsrc 0 pwl(0 {ramp0} {row1+1485n} {ramp0} {row1+1486n} {ramp0-8m}
 + {row1+1505n} {ramp0-8m} {row1+1985n} {ramp0-8m+slope*480n})
 venable enable 0 pwl(0 0 {row1-4n} 0 {row1-3.9n} {vdd})
 
-.tran 100p {row1+1.99u}
+* The clock edges are breakpoints and set the step, so a larger limit only
+* lets the step grow between them.
+.tran 5n {row1+1.99u}
 .save i(vdd) v(vdd)
 
 .control
+* drop the transient fallback of the operating point
+* A failed operating point then prints an error and voids the run, instead of
+* starting from the end of a silent 10 us transient.
+optran 1 1 1 0 10u 0
+
 run
+
 * average over the 48 ramp periods
 let supply = v(vdd) * i(vdd)
 let start = 1.505u + 0.105u

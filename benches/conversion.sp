@@ -48,7 +48,14 @@ vcount count 0 pwl(0 0
 venable enable 0 pwl(0 0 {row1-4n} 0 {row1-3.9n} {vdd} 7.23u {vdd} 7.2301u 0
 + {row2-4n} 0 {row2-3.9n} {vdd})
 
-.tran 100p 12u
+* solver settings
+* ref floats on Chold through both conversions of a row and keeps every step's
+* charge error, so reltol is 1e-4. At the default 1e-3 its drift at ff ranged
+* from 3 to 11 mV/us with the step alone, and the reset codes moved by up to two.
+* A 0.25 ns step reads as a 0.1 ns one within 0.04 steps, where 1 ns is a
+* quarter step off at ff.
+.options reltol=1e-4
+.tran 0.25n 12u
 .save v(clk) v(count) v(rampsrc) v(xdut.col) v(qout) v(ready) v(xdut.az) v(xdut.clkb) v(xdut.pd) v(fd)
 
 .control

@@ -11,27 +11,30 @@ xbias pd vbn vbc vbp vdd vss bias
 
 * switch gates and latch clock through kit buffers
 * Each control is a DC source for the .noise phases in series with a PWL source
-* for the redistribution transients. The PWL sources start at zero, so they
-* leave the operating points of the .noise phases alone.
-vclk clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+* for the redistribution transients. The PWL sources carry dc 0, so the .noise
+* phases see the DC sources alone, while each transient starts from the PWL
+* values at time zero: settle, az and azh closed, latch_en low.
+* The clock runs only from 160 to 305 ns, around the latch_en window. Outside it
+* the nand2 holds clkb high, and idle edges would only cut the ramp into short steps.
+vclk clock_source 0 pulse(0 {vdd} 160n 100p 100p 4.9n 10n 15)
 xclkbuf clock_source vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 vsettle settle_dc 0 0
-vsettlestep settle_source settle_dc pwl(0 0 1n 0 1.1n {vdd} 580n {vdd} 580.1n 0)
+vsettlestep settle_source settle_dc dc 0 pwl(0 {vdd} 15n {vdd} 15.1n 0)
 xsettlebuf settle_source vss vss vdd vdd settle sky130_fd_sc_hd__buf_2
 vaz az_dc 0 0
-vazstep az_source az_dc pwl(0 0 600n 0 600.1n {vdd} 1145n {vdd} 1145.1n 0)
+vazstep az_source az_dc dc 0 pwl(0 {vdd} 175n {vdd} 175.1n 0)
 xazbuf az_source vss vss vdd vdd az sky130_fd_sc_hd__buf_2
 vazh azh_dc 0 0
-vazhstep azh_source azh_dc pwl(0 0 600n 0 600.1n {vdd} 1259.5n {vdd} 1259.6n 0)
+vazhstep azh_source azh_dc dc 0 pwl(0 {vdd} 289.5n {vdd} 289.6n 0)
 xazhbuf azh_source vss vss vdd vdd azh sky130_fd_sc_hd__buf_2
 vlatchen latch_en_dc 0 0
-vlatchenstep latch_en_source latch_en_dc pwl(0 0 1145n 0 1145.1n {vdd} 1267n {vdd} 1267.1n 0)
+vlatchenstep latch_en_source latch_en_dc pwl(0 0 175n 0 175.1n {vdd} 297n {vdd} 297.1n 0)
 xlatchenbuf latch_en_source vss vss vdd vdd latch_en sky130_fd_sc_hd__buf_2
 xclkgate clk latch_en vss vss vdd vdd clkb sky130_fd_sc_hd__nand2_1
 
 * column through the follower impedance, ramp through 1 kOhm
 vcol column_dc 0 dc 0.45 ac 0
-vcolstep column_source column_dc pwl(0 0 1300n 0 1350n -8m 1450n -8m 2450n 8m)
+vcolstep column_source column_dc pwl(0 0 330n 0 380n -8m 480n -8m 1480n 8m)
 rcol column_source col 30k
 ccolumn col vss 2p
 vramp ramp_source 0 dc 0.6 ac 0
@@ -57,23 +60,44 @@ rholdtail xdut.vhold vbp 10meg noisy=0
 .control
 echo "noise figures are estimates from .noise, because ngspice has no periodic noise analysis"
 
+* drop the transient fallback of the operating point
+* A failed operating point then prints an error and voids the run, instead of
+* starting from the end of a silent 10 us transient.
+optran 1 1 1 0 10u 0
+
+* solve the transients with KLU
+option klu
+
 * redistribution step, sequence as in a row
-* settle opens before az and azh close, az opens with latch_en rising, azh opens at
-* the end of a reset half-period, then the clock stops and the column sweeps up slowly.
-save v(vdd) v(col) v(xdut.gcol) v(xdut.out) v(xdut.ref)
-tran 0.1n 2.45u
-meas tran trip_time when v(xdut.out)=v(xdut.ref) cross=1 from=1450n
+* Settle opens before az, az opens with latch_en rising, azh opens at the end of
+* a reset half-period, then the clock stops and the column sweeps up slowly.
+* Settle opens 16 cycles before az rather than the sequencer's 46, which moves the
+* held tail by 0.07 mV and the trip by under 0.01 mV.
+* The step is held at 0.1 ns. At tt the trip shift is about 1.4 ns of ramp, and
+* the latch kickback that Chold keeps once azh opens must be resolved well below
+* that. At 0.25 ns the shift grows by 60%.
+save v(col) v(vbp) v(xdut.vhold) v(xdut.gcol) v(xdut.out) v(xdut.ref)
+tran 0.1n 1.48u
+
+* held tail against vbp as az opens
+meas tran tail_held find v(xdut.vhold) at=175n
+meas tran tail_bias find v(vbp) at=175n
+let held_tail_mv = 1e3*(tail_held - tail_bias)
+echo "held_tail_mv = $&held_tail_mv"
+
+* trip of the plain sequence
+meas tran trip_time when v(xdut.out)=v(xdut.ref) cross=1 from=480n
 meas tran trip_col find v(col) at=trip_time
-meas tran gate_before find v(xdut.gcol) at=1151n
+meas tran gate_before find v(xdut.gcol) at=181n
 set trip_plain = "$&trip_col"
 set gate_plain = "$&gate_before"
 
 * same sequence with the charge placed on gcol 5 ns after az opens
-alter @vinject[pwl] = [ 0 0 1150n 0 1150.1n 0.5 ]
-tran 0.1n 2.45u
-meas tran trip_time when v(xdut.out)=v(xdut.ref) cross=1 from=1450n
+alter @vinject[pwl] = [ 0 0 180n 0 180.1n 0.5 ]
+tran 0.1n 1.48u
+meas tran trip_time when v(xdut.out)=v(xdut.ref) cross=1 from=480n
 meas tran trip_col find v(col) at=trip_time
-meas tran gate_before find v(xdut.gcol) at=1151n
+meas tran gate_before find v(xdut.gcol) at=181n
 let gate_step = gate_before - $gate_plain
 let trip_shift = trip_col - $trip_plain
 let redistribution = trip_shift/gate_step
@@ -85,16 +109,18 @@ echo "redistribution = $&redistribution"
 set redistribution_gain = "$&redistribution"
 
 * same charge placed after azh opens, where nothing stores it, as a check
-alter @vinject[pwl] = [ 0 0 1280n 0 1280.1n 0.5 ]
-tran 0.1n 2.45u
-meas tran trip_time when v(xdut.out)=v(xdut.ref) cross=1 from=1450n
+alter @vinject[pwl] = [ 0 0 310n 0 310.1n 0.5 ]
+tran 0.1n 1.48u
+meas tran trip_time when v(xdut.out)=v(xdut.ref) cross=1 from=480n
 meas tran trip_col find v(col) at=trip_time
-meas tran gate_late_before find v(xdut.gcol) at=1279n
-meas tran gate_late_after find v(xdut.gcol) at=1281n
+meas tran gate_late_before find v(xdut.gcol) at=309n
+meas tran gate_late_after find v(xdut.gcol) at=311n
 let redistribution_unstored = (trip_col - $trip_plain)/(gate_late_after - gate_late_before)
 echo "redistribution_unstored = $&redistribution_unstored"
 
 * close az and azh for the first phase
+* Switch back to the default solver, because ngspice runs .noise only with it.
+option sparse
 save all
 op
 let supply = v(vdd)
@@ -109,9 +135,9 @@ noise v(xdut.gcol, xdut.gramp) vcol dec 20 100k 10g
 let sample = onoise_total
 set gate_difference = "$&sample"
 
-* phase azh, open-loop output frozen on Chold
+* phase azh, preamp output and the azh switch's own noise frozen on Chold
 alter vaz dc = 0
-noise v(xdut.out) vcol dec 20 100k 10g
+noise v(xdut.ref) vcol dec 20 100k 10g
 let sample = onoise_total
 set hold = "$&sample"
 
