@@ -6,8 +6,10 @@ and saw only the requirements and the plan. Each fault below was shown with a
 failing case, fixed in the plan, and is covered by a bench or a test. A second
 reading of the plan against the specification added cases S1 to S4. A
 second review, of the plan as revised after the first circuit was measured,
-added R10 to R12, and the work on that revision added cases S5 to S8. The
-last column names the test and says what the latest sign-off run shows.
+added R10 to R12, and the work on that revision added cases S5 to S8. A
+third review, of the drawn core and the time that its sign-off takes, added
+R13 to R17. The last column names the test and says what the sign-off run
+that the README names shows.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +29,7 @@ last column names the test and says what the latest sign-off run shows.
        the top of the stack and latch_en moving on the falling edge, so clkb
        rests high.
      - ``standby`` runs with the clock on throughout. ``conversion`` counts
-       clkb falls while az or pd is high (``clkb_idle_falls``). Met: 79.9 nA at ff, and no clkb fall.
+       clkb falls while az or pd is high (``clkb_idle_falls``). Met: 76.9 nA at ff, and no clkb fall.
    * - R2
      - A bare out node against a floating Chold takes one-sided kickback,
        2.4 to 4.7 mV at the column.
@@ -35,14 +37,14 @@ last column names the test and says what the latest sign-off run shows.
      - A cap_mim_m3_1 on out beside Chold, sized so that out's total
        capacitance is near ref's (38 fF against Chold's 50 fF), and Chold
        tracking out with the latch clocked between az and azh opening.
-     - ``offset`` mean and ``delay`` at tt with the latch clocked. Met: systematic offset -0.10 mV at ff, delay 30.3 ns at tt. The comparison without clocked tracking was not run.
+     - ``offset`` mean and ``delay`` at tt with the latch clocked. Met: systematic offset +0.15 mV at ff, delay 33.2 ns at tt. The comparison without clocked tracking was not run.
    * - R3
      - The preamp lag at ss, -40 C with the tail at 0.6 to 0.78 of typical
        moves the decision to a later edge, 39 to 53 ns.
      - high
      - Delay budgeted at ss, with the tail at least 8 uA there.
      - ``delay`` at every corner; ``startup`` prints the tail current
-       (``tail_ua``) at every corner. Met: delay 32.1 ns at ss, preamp tail 19.7 uA at ss.
+       (``tail_ua``) at every corner. Met: delay 36.8 ns at ss, preamp tail 19.7 uA at ss.
    * - R4
      - The column is not settled when az opens at wake-up, because the sink
        and the follower start in series with the bias.
@@ -50,14 +52,14 @@ last column names the test and says what the latest sign-off run shows.
      - A two-cycle discharge pulse lets the column approach its level from
        below, and az opens at 1.36 us.
      - ``wakeup`` starts the column at the previous row's reset level with
-       fd at the bottom of the swing and prints ``column_error_at_az_mv``. Met: at most 0.14 mV (tt), read just before the az edge (S8).
+       fd at the bottom of the swing and prints ``column_error_at_az_mv``. Met: at most 0.16 mV (ff), read just before the az edge (S8).
    * - R5
      - A delay bench with the crossing just after an edge misses the worst
        clock phase.
      - medium
      - A repeating ramp of period 201 ns steps ten crossings through the
        clock period.
-     - ``delay`` reports the worst of ten and their spread. Met: the ten spread by about 9 ns at tt.
+     - ``delay`` reports the worst of ten and their spread. Met: the ten spread by 8.7 ns at tt.
    * - R6
      - A start-up bench from all nodes at zero starts even without the
        start-up device.
@@ -78,7 +80,7 @@ last column names the test and says what the latest sign-off run shows.
      - medium
      - The matched Cout, and a third .noise phase with az open and azh
        closed.
-     - ``noise`` prints its az, azh and compare terms. Met: 261 uV at ff, 105 C, of which azh 159 and compare 207 uV (S5).
+     - ``noise`` prints its az, azh and compare terms. The azh term is read on ref, the held node, so that the azh switch's own noise on Chold is counted. Met: 315.4 uV at ff, 105 C, of which azh 195.3, compare 246.0 and az 29.6 uV (S5).
    * - R9
      - The azh charge, too short a tracking and the ramp lag of a slow bench
        were left out of the offset budget.
@@ -86,7 +88,7 @@ last column names the test and says what the latest sign-off run shows.
      - Twelve cycles of tracking, azh opening at the end of a reset
        half-period, and a bench that ramps up and down.
      - ``offset`` with mismatch off, whose systematic part must stay under
-       0.3 mV (row ``offset_systematic``). Met: -0.10 mV at ff.
+       0.3 mV (row ``offset_systematic``). Met: +0.25, +0.21 and +0.15 mV at tt, ss and ff.
    * - S1
      - A 6 us conversion bench cannot hold a full-scale row, so a 200 mV
        signal, gate leakage over 3 us and the lost tail headroom of a high
@@ -110,7 +112,7 @@ last column names the test and says what the latest sign-off run shows.
      - The ramp steps to a known side after azh opens. The figure is the
        later of the first correct decision and the column's last entry into
        1 mV.
-     - ``wakeup`` (``wake_us``, ``column_error_at_az_mv``). Met: 1.49 us.
+     - ``wakeup`` (``wake_us``, ``column_error_at_az_mv``). Met: 1.58 us at ss.
    * - S4
      - The sequencer's start input had no defined function, and either
        reading gave wrong codes or a ready that never rose.
@@ -127,7 +129,7 @@ last column names the test and says what the latest sign-off run shows.
        parameter.
      - ``wakeup`` starts from the power-down state and prints the held tail
        against the settled bias (row ``wakeup_tail_hold``, within 1%) and
-       ``column_error_at_az_mv`` (row ``wakeup_column``). Met: +0.78% at tt, +0.65% at ss and +0.56% at ff, column 0.14 mV at most. The settle count became 80 cycles and settle opens after az closes (S7).
+       ``column_error_at_az_mv`` (row ``wakeup_column``). Met: -0.13% at tt, -0.69% at ss and +0.10% at ff, column 0.16 mV at most. The settle count became 80 cycles and settle opens after az closes (S7).
    * - R11
      - The delay budget rested on a lag model that the first circuit
        contradicts, and the drawn core adds capacitance on out and ref.
@@ -136,7 +138,7 @@ last column names the test and says what the latest sign-off run shows.
        ``delay_slow_hot``, with margin for about 10 fF more on out.
      - ``delay`` at every corner and ``delay_slow_hot`` at ss, 1.62 V,
        105 C; ``stability`` after every change of the tail. Met on the
-       extracted core: 35.8 ns at ss and 36.9 ns at ss, 1.62 V, 105 C. The
+       extracted core: 36.8 ns at ss and 36.9 ns at ss, 1.62 V, 105 C. The
        drawn core put about 26 fF of wiring on out, more than the 10 fF
        budgeted; Chold and Cout were each cut by one unit to win it back
        (doc/failures/extracted-edge-lag.md).
@@ -166,7 +168,7 @@ last column names the test and says what the latest sign-off run shows.
        the az term with that factor. A second charge after azh opens, where
        nothing stores it, checks that the method sees a full shift.
      - ``noise`` prints ``redistribution``, ``redistribution_unstored``,
-       ``az_uv`` and ``az_ac_uv``. Met: factors of 0.007 to 0.042 against 1.00 to 1.10 unstored, and vn_uv 172 to 261 uV at 105 C.
+       ``az_uv`` and ``az_ac_uv``. Met: factors of 0.010 to 0.109 in size against 1.03 to 1.15 unstored, and vn_uv 191.5 to 315.4 uV at 105 C.
    * - S6
      - The SR stage loaded the latch's two outputs differently by its own
        state, so the latch favoured its last decision by about 30 mV at its
@@ -174,7 +176,7 @@ last column names the test and says what the latest sign-off run shows.
      - high
      - Equal inverter pairs between the latch and the SR stage.
      - ``offset`` with mismatch off prints the up and down trip levels, and
-       ``delay``. Met: trips at +0.11 and -0.31 mV at ff with mismatch off, delay 32.1 ns at ss.
+       ``delay``. Met: trips at +0.32 and -0.02 mV at ff with mismatch off, delay 36.8 ns at ss.
    * - S7
      - With settle opening before az closed, the discharge pulse and the
        closing of az stepped the tail node and, through the tail devices'
@@ -183,11 +185,72 @@ last column names the test and says what the latest sign-off run shows.
      - settle opens at cycle 90, after az closes at cycle 82 and 460 ns
        before az opens.
      - ``wakeup`` (row ``wakeup_tail_hold``) and ``cosim_smoke`` (row
-       ``settle_before_az_open``). Met: +0.78% at most, 460 ns.
+       ``settle_before_az_open``). Met: -0.69% at most in size, 460 ns.
    * - S8
      - The wake-up reading of the column at the midpoint of the az edge
        caught the switch's own feedthrough spike, 1.2 mV at ff.
      - low
      - The column is read 1 ns before the edge's midpoint, and a test holds
        that a spike during the edge does not count.
-     - ``wakeup`` (row ``wakeup_column``). Met: 0.14 mV at most.
+     - ``wakeup`` (row ``wakeup_column``). Met: 0.16 mV at most.
+   * - R13
+     - Four times the area of the 2/0.35 um latch pair adds about 7 to 17 fF
+       on each of out and ref, 2 to 5 ns at ss, 1.62 V, 105 C against 3.1 ns
+       of margin, and about 3 uW at tt against 2.6 uW of margin. Widening
+       doubles the overlap kickback.
+     - high
+     - Each lever is costed in ns and uW per femtofarad, the pair grows by
+       length before width, Cout is retrimmed against Chold on the extracted
+       core, and a row that the levers cannot close stays pending with its
+       best figure.
+     - ``offset`` at every corner and with mismatch off, ``delay_slow_hot``,
+       ``power`` and ``noise`` on the extracted core after each change. The
+       latch is still 2/0.35 um in this revision, so no lever has been
+       tried. The offset at ff stays pending at 4.54 mV, with delay_slow_hot at 36.9 ns, power 97.4 uW and noise 315.4 uV at ff.
+   * - R14
+     - The tail's spread from 19.7 uA at ss, -40 C to 38.5 uA at ff, 105 C is
+       nearly all temperature, and flattening it costs 3 to 4 ns at ss,
+       1.62 V, 105 C or about 8 uW at tt.
+     - high
+     - The tail is not an offset lever, and the power budget books the
+       built tail.
+     - ``power`` at tt and ``delay_slow_hot`` after any bias change. The bias
+       is unchanged in this revision. Power reads 97.4 uW at tt and ``delay_slow_hot`` 36.9 ns.
+   * - R15
+     - A 0.25 ns step moved one ff sample's average by 0.05 mV but its
+       crossings by -0.50 and +0.60 mV and reversed their split.
+     - medium
+     - A new step, slope or sequence is accepted only if, on the same seeds
+       at ff and with mismatch off at every corner, every crossing stays
+       within one clock of the present bench, no split reverses, the row
+       agrees within 0.1 mV and the mismatch-off figure within 0.05 mV. The
+       slope stays at 0.01 mV/ns or below.
+     - A comparison run outside CI (doc/failures/offset-bench-tolerance.md).
+       It found the present bench wrong at the default abstol of 1 pA, by up
+       to seven clocks on its down crossing, because ref floats on Chold and
+       keeps every step's current error. Against the present bench rerun
+       with tight tolerances, the new bench agrees within 0.036 mV on the row
+       at ff and within 0.050 mV with mismatch off, no split reverses, and
+       every up crossing agrees within one clock, but seven of the 30 down
+       crossings read two clocks higher, never lower. The measurement
+       refuses a crossing whose slope is not 0.01 mV/ns.
+   * - R16
+     - With settle open, the held tail node floats on 250 fF with every
+       device on it off, so an operating point in that state sets it through
+       gmin and leakage, 15 to 30 mV in the noise bench.
+     - medium
+     - The operating point is solved with settle, az and azh closed, and the
+       transient opens them in the sequencer's order. The bench prints the
+       held tail against vbp at az opening, and a failed operating point
+       fails the sample.
+     - ``offset`` prints ``tail_hold_mv`` at every corner. Met: -1.03, -0.99 and -1.17 mV at tt, ss and ff (the settle switch's charge), and every sample's operating point was solved.
+   * - R17
+     - The offset bench and the other benches took 420 CPU-minutes, and
+       every bench ran with a 0.05 to 0.1 ns print step, so CI could not end
+       within 60 minutes on two cores.
+     - high
+     - Every bench's step, lead-in and saved nodes are levers, each budget is
+       set from times measured with ``taskset -c 0,1``, and a two-core run
+       must end within 60 minutes, aiming at the specification's 30.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, timed, with each
+       bench's CPU-minutes in the README. Met: 23.6 minutes on two cores and 10.8 minutes on eight on a clean clone of commit f30f450 (45 CPU-minutes), against 58 minutes on eight cores before. The offset bench takes 24.6 of the two-core minutes and the conversion bench 11.6.

@@ -12,7 +12,7 @@ from meas.waves import read_table
 RUN = "build/signoff/dryreset/spec/conversion/tt/conversion.txt"
 
 
-def main(source=RUN, target="doc/conversion_tt.png"):
+def main(source=RUN, target="doc/conversion_tt.png", run="the last sign-off run"):
     print(f"reading {source}")
     table = read_table(source, ["ramp", "col", "q", "az", "pd"])
     time = table["time"] * 1e6
@@ -23,7 +23,7 @@ def main(source=RUN, target="doc/conversion_tt.png"):
     top.plot(time, table["ramp"], label="ramp source")
     top.set_ylabel("V")
     top.legend(loc="upper left", fontsize=8)
-    top.set_title("Two rows at tt, 1.8 V, 27 C (schematic, signoff sim conversion)", fontsize=9)
+    top.set_title(f"Two rows at tt, 1.8 V, 27 C, comparator from its extracted layout ({run})", fontsize=9)
 
     # logic levels, stacked
     bottom.plot(time, table["pd"] / table["pd"].max() * 0.8 + 2, label="pd")

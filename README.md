@@ -19,37 +19,60 @@ The noise of the comparator is estimated with the sampled-charge method. Each ph
 
 ## Results
 
-The figures below are read from the sign-off runs of this revision, made on the working tree with `signoff run signoff/dryreset.toml` and `signoff run signoff/comparator.toml`, the runs that `.ci/run` makes. In every dryreset bench the comparator is simulated from the capacitance extraction of its drawn core, and every other block (pixel, column load, bias, the kit's buffers and nand2) from its schematic with junction areas. The sign-off's own table calls these figures "on the schematic" because some cells have no layout; the From column says what each figure comes from. Where a row runs at several corners the table gives tt, ss and ff.
+The figures below are read from the sign-off runs that `.ci/run` made on a clean clone of commit f30f450 with an empty HOME, pinned to two cores with `taskset -c 0,1`. In every dryreset bench the comparator is simulated from the capacitance extraction of its drawn core, and every other block (pixel, column load, bias, the kit's buffers and nand2) from its schematic with junction areas. The sign-off's own table calls these figures "on the schematic" because some cells have no layout; the From column says what each figure comes from. Where a row runs at several corners the table gives tt, ss and ff.
 
-The last `.ci/run` (a clean clone of commit e8c361b with an empty HOME; later commits change only documents) printed `SIGNOFF OPEN` for dryreset and `SIGNOFF PASS` for the comparator, with the figures below. It took 32.5 minutes, over the 30 minutes that a CI run should take; the spec check of dryreset, whose benches simulate the extracted core, took 1874 s of it. The time of each bench within that was not read. dryreset is therefore not signed off: the only failing row is `offset` at ff, which stays on `signoff/pending` with its best figure, 4.86 mV, as a row that analysis and three recorded attempts show out of reach in this topology (doc/failures/offset-mismatch-ff.md).
+That run printed `SIGNOFF PASS` for the comparator and `SIGNOFF OPEN` for dryreset. dryreset is therefore not signed off: the only failing row is `offset` at ff, which stays on `signoff/pending` with its best figure, 4.54 mV, as a row that analysis and three recorded attempts show out of reach in this topology (doc/failures/offset-mismatch-ff.md).
 
 | Row | Limit | tt | ss | ff | From | State |
 |---|---|---|---|---|---|---|
-| Comparator noise at the column, 105 C (`noise`) | at most 400 uV | 234 uV | 192 uV | 315 uV | extracted core, estimate from .noise and a transient | met |
-| Residual offset, \|mean\| + 3 sigma of 30 samples (`offset`) | within 3 mV | 1.78 mV | 1.65 mV | 4.86 mV | extracted core | missed at ff, pending |
-| Delay, ramp crossing to latched output (`delay`) | at most 40 ns | 33.2 ns | 35.8 ns | 21.5 ns | extracted core | met |
+| Comparator noise at the column, 105 C (`noise`) | at most 400 uV | 233.7 uV | 191.5 uV | 315.4 uV | extracted core, estimate from .noise and a transient | met |
+| Residual offset, \|mean\| + 3 sigma of 30 samples (`offset`) | within 3 mV | 1.93 mV | 1.73 mV | 4.54 mV | extracted core | missed at ff, pending |
+| Delay, ramp crossing to latched output (`delay`) | at most 40 ns | 33.2 ns | 36.8 ns | 23.4 ns | extracted core | met |
 | Delay at ss, 1.62 V, 105 C (`delay_slow_hot`, the project's row) | at most 40 ns | | 36.9 ns | | extracted core | met |
 | Wake-up to the first valid decision (`wakeup`) | at most 2 us | 1.56 us | 1.58 us | 1.56 us | extracted core | met |
-| Power-down current, ff, 1.98 V, 105 C (`standby`) | at most 200 nA | | | 77.2 nA | extracted core | met |
+| Power-down current, ff, 1.98 V, 105 C (`standby`) | at most 200 nA | | | 76.9 nA | extracted core | met |
 | Active power, tt (`power`) | at most 100 uW | 97.4 uW | | | extracted core | met, 2.6% margin |
 | Column swing, ss, 1.62 V, -40 C (`column_swing`) | at least 200 mV | | 264 mV | | schematic (no comparator in the bench) | met |
 | Model reset noise against transistors (`model_reset_noise`) | within 10% | -0.3% | -0.5% | -2.2% | model against the pixel's schematic | met |
-| Double-sampled code error, typical (`function_typical`) | within 1 step | -0.99 to -0.61 steps | | | extracted core | met, little margin |
+| Double-sampled code error, typical (`function_typical`) | within 1 step | -0.99 to -0.46 steps | | | extracted core | met, little margin |
 | Latched edges after their crossings, typical (`edges_typical`) | -10 to 40 ns | 28.4 to 38.1 ns | | | extracted core | met |
-| Double-sampled code error, every corner (`function`) | within 1 step | -0.99 to -0.61 | -0.21 to +0.66 | 0.00 to +0.01 | extracted core | met |
+| Double-sampled code error, every corner (`function`) | within 1 step | -0.99 to -0.46 | -0.21 to +0.61 | -0.47 to +0.01 | extracted core | met |
 | Auto-zero loop phase margin, closed-loop method (`autozero_stability`) | at least 60 deg | 80.4 deg | 77.1 deg | 80.5 deg | extracted core | met |
 | Bias start-up, worst of three runs (`bias_startup`) | at most 1000 ns | 469 ns | 477 ns | 259 ns | schematic (bias alone) | met |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | | | RTL in Icarus | met |
 | Sequencer through the stock flow | no violation, no negative slack | 0 violations, setup +0.74 ns, hold +0.17 ns | | | flow's slow and fast corners | met |
-| Stretch: comparator noise | at most 300 uV | 234 uV | 192 uV | 315 uV | extracted core | missed at ff (gates nothing) |
+| Stretch: comparator noise | at most 300 uV | 233.7 uV | 191.5 uV | 315.4 uV | extracted core | missed at ff (gates nothing) |
 
-The project's own rows from the design review are met in the same run: the systematic offset with mismatch off (+0.20, +0.11 and +0.003 mV at tt, ss and ff, limit 0.3 mV), the column's distance from final at az opening (0.15 mV at tt, limit 1 mV), the held tail against the settled bias (-0.68% at ss, limit 1%), settle falling 460 ns before az opens (at least 100 ns), no latch clock edge while zeroing or in power-down, q low at each ready edge, the preamp tail current (19.7 uA at ss, at least 8 uA) and the latch clock order through d_cosim. The comparator's own configuration reads its trip point on the extracted core alone at +0.20, +0.23 and +0.20 mV (tt, ss, ff; its own limit 0.3 mV), and the symmetry of its extraction: 47.3 and 47.0 fF of wiring on gcol and gramp (0.54% apart, its own limit 2%), Ccol and Cramp of 413.3 fF each (ratio 1.000), and 26.1 fF on out against 12.3 fF on ref, which Cout and Chold balance by their difference. Magic's and KLayout's DRC find no error and netgen's LVS matches. The core is 64.5 by 121.2 um (7815 um2).
+The project's own rows from the design review are met in the same run: the systematic offset with mismatch off (+0.25, +0.21 and +0.15 mV at tt, ss and ff, limit 0.3 mV), the column's distance from final at az opening (0.16 mV at ff, limit 1 mV), the held tail against the settled bias (-0.68% at ss, limit 1%), settle falling 460 ns before az opens (at least 100 ns), no latch clock edge while zeroing or in power-down, q low at each ready edge, the preamp tail current (19.7 uA at ss, at least 8 uA) and the latch clock order through d_cosim. The comparator's own configuration reads its trip point on the extracted core alone at +0.20, +0.23 and +0.20 mV (tt, ss, ff; its own limit 0.3 mV), and the symmetry of its extraction: 47.3 and 47.0 fF of wiring on gcol and gramp (0.54% apart, its own limit 2%), Ccol and Cramp of 413.3 fF each (ratio 1.000), and 26.1 fF on out against 12.3 fF on ref, which Cout and Chold balance by their difference. Magic's and KLayout's DRC find no error and netgen's LVS matches. The core is 64.5 by 121.2 um (7815 um2).
 
 Four planted faults are rerun by the sign-off in a copy of the project, and each must fail its check: a disconnected bias start-up device (`bias_startup`), a sequencer that moves latch_en on the rising clock edge (`sequencer_bench`), a pixel follower drawn 0.8 um wide instead of 8 um (`column_swing`), which also moves the model's C2 from 5.1 to 0.5 fF, and, in the comparator's configuration, a pair finger whose gate the layout script straps to gramp (caught by LVS). All four were caught. The runs at the crossings of the specification's ranges are in doc/corner_crossings.md, with the core's benches rerun on the extracted core. One case misses there and stays on the pending list (`model_crossing_ss_hot`): at ss, 1.62 V, 105 C the reset-noise model reads +22.1% against the transistors. The model's double-sampled histograms (`make histograms`, 10^6 conversions a corner) are in doc/cds_histograms.md.
 
 ![Two rows at typical](doc/conversion_tt.png)
 
-The plot is drawn by `make plots` (scripts/plot_conversion.py) from the typical conversion of the last sign-off run.
+The plot is the typical conversion of that two-core CI run, drawn by scripts/plot_conversion.py (`make plots` draws it from the last sign-off run in build/).
+
+The offset, delay and conversion figures moved from the previous revision because those benches were found to read the solver's error on the floating ref at ngspice's default tolerances. The offset rows now read 1.93, 1.73 and 4.54 mV against 1.78, 1.65 and 4.86 mV, the delay at ff 23.4 ns against 21.5 ns, and the conversion's worst double-sampled error at ff -0.47 against 0.00 steps. The comparisons, each against the previous bench, are in doc/failures/offset-bench-tolerance.md and doc/failures/bench-solver-tolerance.md.
+
+### CI time
+
+`.ci/run` on a clean clone of commit f30f450 with an empty HOME took 23.6 minutes pinned to two cores (`taskset -c 0,1 bash .ci/run`, 45 CPU-minutes of user time) and 10.8 minutes on eight cores, both green, with the same figures. That is within the 60 minutes that a two-core run must meet and within the specification's aim of 30 minutes. A slower machine takes longer in proportion: this one ran an ff offset sample of the previous bench in 68 s, where the machine of the previous timing took 166 s, and at that ratio the two-core run would take about 58 minutes, just inside the bound. The previous revision took 58 minutes on eight cores and 420 CPU-minutes.
+
+The table gives each bench's minutes in the two-core run, summed over its runs from each run folder's first to its last file (one ngspice run a core, so close to CPU time). The previous column is the run-minutes of the eight-core run of commit 956d9df on a loaded machine.
+
+| Bench | Runs | Minutes, two-core run | Seconds a run | Previous, minutes |
+|---|---|---|---|---|
+| offset | 93 | 24.6 | 15.8 | 331 |
+| conversion | 3 | 11.6 | 232 | 33 |
+| delay | 4 | 2.1 | 31 | 17 |
+| flow | 1 | 1.6 | 97 | under 3 |
+| wakeup | 3 | 1.5 | 30 | 14 |
+| noise | 3 | 1.2 | 23 | 13 |
+| cosim_smoke | 3 | 0.9 | 18 | under 3 |
+| model | 3 | 0.8 | 16 | under 3 |
+| core (comparator configuration) | 3 | 0.8 | 16 | under 3 |
+| active, standby, column, startup, stability, sequencer, symmetry | 11 | 0.8 | under 16 | under 3 each |
+
+The rest of the run (installing, building, the tests, DRC, LVS, extraction and the planted faults) took under two minutes. The conversion bench's three runs are the longest single runs and set the end of the eight-core run.
 
 ## Getting started
 
@@ -70,7 +93,7 @@ This installs the Python packages, builds the sequencer and passes the tests (th
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top level `dryreset.spice` |
-| rtl/, tb/ | the sequencer and its Icarus benches |
+| rtl/, tb/ | the sequencer and its Icarus benches, and the ramp control of the offset bench |
 | benches/ | ngspice decks, one a figure, and the d_cosim hookup of the sequencer |
 | meas/ | the measurements that read the benches' waveforms, and the stability command bench |
 | model/ | the pixel reset-noise model, its command bench and the CDS histograms |

@@ -91,18 +91,18 @@ Where a figure is a range, the bench printed one value for each converted row or
 
 ## On the extracted core
 
-These runs simulate the comparator from the capacitance extraction of the drawn core (`layout/comparator.py`, Chold of three units and Cout of two), with every other block from its schematic. They were made with the same command lines as above, from commit a479b1e, one bench at one crossing a run: noise and delay at the two crossings with 105 C and 1.62 V, the offset with mismatch off at the four crossings, and stability at all five.
+These runs simulate the comparator from the capacitance extraction of the drawn core (`layout/comparator.py`, Chold of three units and Cout of two), with every other block from its schematic. They were made with the same command lines as above, one bench at one crossing a run: noise and delay at the two crossings with 105 C and 1.62 V, the offset with mismatch off at the four crossings, and stability at all five. Stability comes from commit a479b1e. Noise, delay and offset were run again from commit f30f450 with the benches of that revision (operating-point starts, the offset bench's seek sweep at abstol 1e-14, reltol 1e-4 in the delay bench, and the noise bench's frozen term read on ref, doc/failures/offset-bench-tolerance.md and bench-solver-tolerance.md).
 
 | Bench | Crossing | Figure | Limit | State |
 |---|---|---|---|---|
-| noise | ss hot | `vn_uv` 192 uV | at most 400 uV (stretch 300 uV) | met, stretch met |
-| noise | ff low supply | `vn_uv` 313 uV | at most 400 uV (stretch 300 uV) | met, stretch missed |
+| noise | ss hot | `vn_uv` 191.5 uV | at most 400 uV (stretch 300 uV) | met, stretch met |
+| noise | ff low supply | `vn_uv` 313.0 uV | at most 400 uV (stretch 300 uV) | met, stretch missed |
 | delay | ss hot | `delay_ns` 36.9 ns | at most 40 ns | met |
-| delay | ff low supply | `delay_ns` 22.6 ns | at most 40 ns | met |
-| offset | ss hot | `vos_mv` +0.203 mV | within 0.3 mV (`offset_systematic`) | met |
-| offset | ff low supply | `vos_mv` -0.044 mV | within 0.3 mV (`offset_systematic`) | met |
-| offset | ss_passive_low | `vos_mv` +0.105 mV | within 0.3 mV (`offset_systematic`) | met |
-| offset | ff_passive_high | `vos_mv` -0.047 mV | within 0.3 mV (`offset_systematic`) | met |
+| delay | ff low supply | `delay_ns` 25.5 ns | at most 40 ns | met |
+| offset | ss hot | `vos_mv` +0.250 mV | within 0.3 mV (`offset_systematic`) | met |
+| offset | ff low supply | `vos_mv` +0.154 mV | within 0.3 mV (`offset_systematic`) | met |
+| offset | ss_passive_low | `vos_mv` +0.254 mV | within 0.3 mV (`offset_systematic`) | met |
+| offset | ff_passive_high | `vos_mv` +0.101 mV | within 0.3 mV (`offset_systematic`) | met |
 | stability | ss hot | `phase_margin_deg` 75.6 deg (Tian's method 75.2) | at least 60 deg | met |
 | stability | ff low supply | `phase_margin_deg` 76.8 deg (76.4) | at least 60 deg | met |
 | stability | ss_passive_low | `phase_margin_deg` 70.5 deg (70.0) | at least 60 deg | met |
@@ -111,7 +111,7 @@ These runs simulate the comparator from the capacitance extraction of the drawn 
 | stability | ss hot | `tail_current_ua` 28.3 uA | at least 8 uA (`preamp_tail`) | met |
 | stability | ff low supply | `tail_current_ua` 36.3 uA | at least 8 uA (`preamp_tail`) | met |
 
-The phase margin is the closed-loop method's. The figure in brackets is what the same bench prints from Tian's method on the same extracted netlist. The noise at ff low supply is the worst of these runs: the preamp's gain from its gates is 12.8 there, against 24.8 at ss hot, so the azh and compare terms (195 and 245 uV) are referred through a lower gain. The mismatch row of the offset bench and the wakeup, standby, active, conversion, model, startup and column benches were not rerun at the crossings on the extracted core; their figures above are the schematic's.
+The phase margin is the closed-loop method's. The figure in brackets is what the same bench prints from Tian's method on the same extracted netlist. The noise at ff low supply is the worst of these runs: the preamp's gain from its gates is 12.8 there, against 24.8 at ss hot, so the azh and compare terms (194 and 245 uV) are referred through a lower gain. The delay at ff low supply reads 25.5 ns against 22.6 ns from the previous delay bench, which read low at its default tolerance. The mismatch row of the offset bench and the wakeup, standby, active, conversion, model, startup and column benches were not rerun at the crossings on the extracted core; their figures above are the schematic's.
 
 ## Misses
 

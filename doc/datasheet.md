@@ -67,33 +67,33 @@ The internal nets gcol, gramp, out, ref, mirror, vhold and tail carry labels, so
 
 ## Performance
 
-The corners are the specification's: tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistors and capacitors, ff at 1.98 V and 105 C with low ones. Two runs of this revision give the figures side by side:
-- **Extracted:** the sign-off run `signoff run signoff/dryreset.toml`, the run that `.ci/run` makes, where the comparator is simulated from the capacitance extraction of its drawn core and every other block from its schematic.
-- **Schematic:** `signoff sim signoff/dryreset.toml conversion noise offset delay wakeup standby active stability --schematic`, made on the same tree, where the comparator is its schematic. That schematic carries no estimated wire loads any more, because the extraction replaces them and LVS refuses ideal capacitors, so this column shows what the drawn wiring costs.
+The corners are the specification's: tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistors and capacitors, ff at 1.98 V and 105 C with low ones. Two runs give the figures side by side:
+- **Extracted:** the sign-off run `signoff run signoff/dryreset.toml` in the two-core CI run of commit f30f450 that the README names, where the comparator is simulated from the capacitance extraction of its drawn core and every other block from its schematic.
+- **Schematic:** `signoff sim signoff/dryreset.toml conversion noise offset delay wakeup standby active stability --schematic`, made on commit e8c361b with the benches of that revision, where the comparator is its schematic. It was not rerun with the present benches, whose offset, delay and conversion readings differ from the previous ones by the solver error that doc/failures/bench-solver-tolerance.md describes. That schematic carries no estimated wire loads any more, because the extraction replaces them and LVS refuses ideal capacitors, so this column shows what the drawn wiring costs.
 
 Each cell gives the worst corner, with the others in brackets where the row runs at several. Rows that do not simulate the comparator (column swing, bias start-up, the model) read the same in both runs and are given once.
 
 | Parameter | Condition | Extracted | Schematic | Limit |
 |---|---|---|---|---|
-| Input-referred noise at the column | 105 C, estimate from .noise and a transient redistribution step | 315 uV at ff (234 tt, 192 ss) | 296 uV at ff (227 tt, 191 ss) | 400 uV, stretch 300 uV |
-| Residual offset, \|mean\| + 3 sigma | 30 mismatch samples | 4.86 mV at ff (1.78 tt, 1.65 ss), missed | 3.30 mV at ff (1.60 tt, 1.57 ss), missed | 3 mV |
-| Offset with mismatch off | | +0.20 mV at tt (+0.11 ss, +0.003 ff) | -0.25 mV at ff (-0.05 tt, +0.05 ss) | 0.3 mV (project) |
-| Delay at 0.1 mV/ns | worst of ten clock phases | 35.8 ns at ss (33.2 tt, 21.5 ff) | 28.7 ns at ss (25.1 tt, 17.9 ff) | 40 ns |
+| Input-referred noise at the column | 105 C, estimate from .noise and a transient redistribution step | 315 uV at ff (234 tt, 191 ss) | 296 uV at ff (227 tt, 191 ss) | 400 uV, stretch 300 uV |
+| Residual offset, \|mean\| + 3 sigma | 30 mismatch samples | 4.54 mV at ff (1.93 tt, 1.73 ss), missed | 3.30 mV at ff (1.60 tt, 1.57 ss), missed | 3 mV |
+| Offset with mismatch off | | +0.25 mV at tt (+0.21 ss, +0.15 ff) | -0.25 mV at ff (-0.05 tt, +0.05 ss) | 0.3 mV (project) |
+| Delay at 0.1 mV/ns | worst of ten clock phases | 36.8 ns at ss (33.2 tt, 23.4 ff) | 28.7 ns at ss (25.1 tt, 17.9 ff) | 40 ns |
 | Delay at 0.1 mV/ns | ss, 1.62 V, 105 C | 36.9 ns | 30.6 ns | 40 ns |
 | Latched edges after their crossings | whole circuit, tt | 28.4 to 38.1 ns | 16.5 to 26.0 ns | -10 to 40 ns |
 | Wake-up to the first valid decision | | 1.58 us at ss (1.56 tt, 1.56 ff) | 1.56 us at ss (1.56 tt, 1.56 ff) | 2 us |
-| Held tail against the settled bias | | -0.68% at ss (-0.14 tt, +0.10 ff) | +0.79% at tt (+0.67 ss, +0.57 ff) | 1% (project) |
-| Power-down current | ff, clock running | 77.2 nA | 79.8 nA | 200 nA |
+| Held tail against the settled bias | | -0.69% at ss (-0.13 tt, +0.10 ff) | +0.79% at tt (+0.67 ss, +0.57 ff) | 1% (project) |
+| Power-down current | ff, clock running | 76.9 nA | 79.8 nA | 200 nA |
 | Active power | tt | 97.4 uW | 79.5 uW | 100 uW |
 | Auto-zero loop phase margin | closed-loop method | 77.1 deg at ss (80.4 tt, 80.5 ff) | 78.1 deg at ss (80.4 tt, 79.7 ff) | 60 deg |
-| Double-sampled code error | every corner | -0.99 to +0.66 steps | -0.95 to +0.56 steps | 1 step |
+| Double-sampled code error | every corner | -0.99 to +0.61 steps | -0.95 to +0.56 steps | 1 step |
 | Column swing | ss | 264 mV | | 200 mV |
 | Bias start-up | worst of three runs, ss | 477 ns | | 1000 ns |
 | Pixel reset-noise model against transistors | worst corner ff | -2.2% (-0.3% tt, -0.5% ss) | | 10% |
 
 The offset at ff misses its limit in both runs and stays on the pending list: the latch's mismatch is referred to the column through the preamp's gain from its gates, which the noise bench reads as 12.8 at ff on the extracted core against 18.3 on the schematic, and 19.4 and 24.8 at tt and ss on the extracted core (doc/failures/offset-mismatch-ff.md). The drawn core puts 47 fF of wiring on each gate node and 26 fF on out. The active power reads 18 uW higher on the extracted core than on the schematic. At 1.8 V and 100 MHz that is what about 55 fF of wiring switched every clock period would draw, such as the latch's inner nets (about 12 fF each on decide and lose); the difference was not broken down by node.
 
-The noise is the sum of three terms. The charge sampled on the gates when az opens is stored at the output by Chold while it tracks out, so a transient in the noise bench that places a known charge on gcol after az opens moves the trip point by only 0.9% to 11% of the gate step, and that measured factor refers the az term (2 to 30 uV on the extracted core). The azh term (118 to 195 uV) is the output noise that Chold freezes, and the compare term (151 to 246 uV) is the preamp's noise while it compares, each divided by the column-to-output gain.
+The noise is the sum of three terms. The charge sampled on the gates when az opens is stored at the output by Chold while it tracks out, so a transient in the noise bench that places a known charge on gcol after az opens moves the trip point by only 0.9% to 11% of the gate step, and that measured factor refers the az term (2 to 30 uV on the extracted core). The azh term (118 to 195 uV) is the noise that Chold freezes on ref, the preamp's output noise with the azh switch's own, and the compare term (151 to 246 uV) is the preamp's noise while it compares, each divided by the column-to-output gain.
 
 The pixel reset-noise model takes the capacitance on which the reset's noise charge sits from C(f) at the reset's own pole frequency, so it follows the soft reset at ss, where the reset switch is in weak inversion with a time constant of about 1.3 us. At the crossing of ss and 1.62 V with 105 C, where the reset's pole lies next to the follower's, it reads 22% high (doc/corner_crossings.md).
 
