@@ -19,7 +19,7 @@ The noise of the comparator is estimated with the sampled-charge method. Each ph
 
 ## Results
 
-The figures below are read from the sign-off runs that `.ci/run` made on a clean clone of commit f30f450 with an empty HOME, pinned to two cores with `taskset -c 0,1`. In every dryreset bench the comparator is simulated from the capacitance extraction of its drawn core, and every other block (pixel, column load, bias, the kit's buffers and nand2) from its schematic with junction areas. The sign-off's own table calls these figures "on the schematic" because some cells have no layout; the From column says what each figure comes from. Where a row runs at several corners the table gives tt, ss and ff.
+The figures below are read from the sign-off runs that `.ci/run` made on a clean clone of commit f30f450 with an empty HOME, pinned to two cores with `taskset -c 0,1`; later commits change only documents and the title of the conversion plot. In every dryreset bench the comparator is simulated from the capacitance extraction of its drawn core, and every other block (pixel, column load, bias, the kit's buffers and nand2) from its schematic with junction areas. The sign-off's own table calls these figures "on the schematic" because some cells have no layout; the From column says what each figure comes from. Where a row runs at several corners the table gives tt, ss and ff.
 
 That run printed `SIGNOFF PASS` for the comparator and `SIGNOFF OPEN` for dryreset. dryreset is therefore not signed off: the only failing row is `offset` at ff, which stays on `signoff/pending` with its best figure, 4.54 mV, as a row that analysis and three recorded attempts show out of reach in this topology (doc/failures/offset-mismatch-ff.md).
 
