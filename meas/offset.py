@@ -37,7 +37,6 @@ def read_trips(path):
     return up, down
 
 
-ZERO = 0.6
 SLOPE = 0.01e-3 / 1e-9
 SLOPE_WINDOW = 10e-9
 
@@ -50,6 +49,7 @@ def seek_crossings(time, ramp, q, rise, fall, fast, done):
     """
     if not numpy.any(done > 0.5):
         raise waves.MeasureError("the ramp control never finished its sweep")
+    zero = float(ramp[0])
     threshold = waves.midpoint(q)
     slow_rise = (rise > 0.5) & (fast < 0.5)
     slow_fall = (fall > 0.5) & (fast < 0.5)
@@ -66,12 +66,12 @@ def seek_crossings(time, ramp, q, rise, fall, fast, done):
         # Check the slope that the crossing saw.
         if when - SLOPE_WINDOW < time[0]:
             raise waves.MeasureError("crossing too early to read its slope")
-        slope = (waves.value_at(time, ramp, when) - waves.value_at(time, ramp, when - SLOPE_WINDOW)) / SLOPE_WINDOW
+        level = waves.value_at(time, ramp, when)
+        slope = (level - waves.value_at(time, ramp, when - SLOPE_WINDOW)) / SLOPE_WINDOW
         if not 0.9 * SLOPE < slope * direction < 1.05 * SLOPE:
             raise waves.MeasureError(f"ramp slope {slope * 1e-6:.4g} mV/ns at the {name} of q, not {direction * SLOPE * 1e-6:g}")
-        levels.append(waves.value_at(time, ramp, when) - ZERO)
+        levels.append(level - zero)
     return tuple(levels)
-
 
 
 def measure(folder):

@@ -207,9 +207,8 @@ def test_missing_log_fails(tmp_path):
 
 
 def test_garbled_file_fails(tmp_path):
-    for name in ("offset.txt",):
-        with open(os.path.join(CASES, "offset_garbled", name)) as source:
-            (tmp_path / name).write_text(source.read())
+    with open(os.path.join(CASES, "offset_garbled", "offset.txt")) as source:
+        (tmp_path / "offset.txt").write_text(source.read())
     (tmp_path / "run.log").write_text("Initial Transient Solution\n")
     with pytest.raises(MeasureError):
         offset.measure(str(tmp_path))
