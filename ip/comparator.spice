@@ -4,7 +4,9 @@
 
 .subckt comparator col ramp az azh clkb pd settle q vbp vdd vss
 
-* input capacitors, four 7 um units each, 413 fF
+* input capacitors, eight 7 um units each, 826 fF
+* Eight units a side lift the column divider from 0.60 to 0.74 at ff, which
+* divides the latch's offset and every noise term referred through the gain.
 * The top plate (first terminal) goes on the gate, because the met3 bottom plate
 * carries the larger substrate parasitic and belongs on the driven side.
 * The units are drawn as a checkerboard inside a ring of dummies.
@@ -12,10 +14,18 @@ xccol1 gcol col sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xccol2 gcol col sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xccol3 gcol col sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xccol4 gcol col sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccol5 gcol col sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccol6 gcol col sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccol7 gcol col sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccol8 gcol col sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcramp1 gramp ramp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcramp2 gramp ramp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcramp3 gramp ramp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcramp4 gramp ramp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcramp5 gramp ramp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcramp6 gramp ramp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcramp7 gramp ramp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcramp8 gramp ramp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * tail-bias hold
 * The tail gates follow vbp while settle is high and are then held on xcbias,
@@ -35,23 +45,22 @@ xcbias vhold vdd sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 250 fF, sized from i
 xazcol gcol az out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ its Ron with Ccol sets the second pole
 xazramp gramp az mirror vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xazcol
 
-* output hold, Chold of 38 fF and Cout of 25 fF beside it
-* Cout is smaller than Chold by the drain and wiring capacitance that out carries
-* over ref in the extracted core, so that both take the latch's kickback alike.
-* Both are as small as that balance allows, because out's capacitance sets the
-* preamp's lag behind the ramp (three and two units; four and three cost 4 ns).
-* The shorted dummy, half of xazh, takes back the channel charge that xazh
-* leaves on Chold. xazh is twice the minimum width so that the dummy can be minimum.
-xazh out azh ref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the dummy
-xazhdummy ref azhb ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of xazh
+* output hold, Chold of 25 fF
+* Chold is balanced against the capacitance that out carries of its own: the
+* pair's and the sink's drains and out's wiring in the extracted core, so that
+* out and ref take the latch's kickback alike. That leaves no room for a Cout
+* on out, whose every femtofarad adds about 0.5 ns to the preamp's lag behind
+* the ramp at ss, 1.62 V, 105 C (one 12.7 fF unit on out cost 6 ns).
+* The shorted dummy takes back the channel charge that xazh leaves on Chold.
+* It is a little over half of xazh, which brings the trip with mismatch off to
+* +0.15, +0.16 and -0.05 mV at tt, ss and ff on the extracted core.
+xazh out azh ref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the minimum, so that the dummy can be near half
+xazhdummy ref azhb ref vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ trims the trip with mismatch off across the corners
 xazhinvp azhb azh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for leakage
 xazhinvn azhb azh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-* Chold is three units of 12.7 fF and Cout two, interleaved in one row.
+* Chold is two units of 12.7 fF side by side.
 xchold1 ref vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335
 xchold2 ref vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335
-xchold3 ref vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335
-xcout1 out vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335
-xcout2 out vss sky130_fd_pr__cap_mim_m3_1 w=2.335 l=2.335
 
 * preamp and latch
 xpreamp gcol gramp mirror out vhold vdd vss preamp

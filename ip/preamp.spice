@@ -1,8 +1,10 @@
 * Auto-zero preamp
 .subckt preamp gcol gramp mirror out vbp vdd vss
 
-* tail, fourteen bias units of 2 uA each at tt
-* Fourteen units buy the gm that the longer pair's gain costs in ramp lag at ss.
+* tail, ten bias units of 2 uA each at tt
+* Ten units hold delay_slow_hot near 34 ns now that out carries no Cout, and
+* bring the active power at tt under 90 uW (twelve and fourteen units drew 93
+* and 100 uW on the extracted core).
 xtail1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -13,10 +15,6 @@ xtail7 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xtail8 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail9 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail10 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail11 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail12 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail13 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail14 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, wells tied to the tail
 xcol out gcol tail tail sky130_fd_pr__pfet_01v8_lvt w=36 l=1.2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ L 1.2 for gain at ff

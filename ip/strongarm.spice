@@ -12,10 +12,16 @@ xinn drainn inn source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 
 * regeneration
 * The side whose input is higher charges more slowly, so decide (high) is on the other side.
-xcrossp lose decide drainp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast at 1.62 V
-xcrossn decide lose drainn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched
-xlatchp lose decide vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length for speed
-xlatchn decide lose vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched
+* The lvt cross-coupled pfets carried the largest part of the latch's offset
+* at ff on the extracted core (10.9 mV um of Vt mismatch, against 5.9 for
+* pfet_01v8). Twice the width halves their part; a longer L or pfet_01v8
+* slowed the regeneration and raised the offset instead.
+xcrossp lose decide drainp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, fast at 1.62 V
+xcrossn decide lose drainn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched
+* The cross-coupled nfets carried half of the latch's offset at ff at 1/0.15 um
+* (a sigma of 8.7 mV each); four times the area halves their part.
+xlatchp lose decide vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ area for matching, W/L kept for speed
+xlatchn decide lose vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched
 
 * reset to vss while clkb is high
 xresetp drainp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clears in a half period

@@ -357,11 +357,11 @@ def latch(sheet, y):
         (0.42, 0.15, ["vss", "reset"], ["loseb"]),
         (0.42, 0.15, ["vss", "loseb"], ["lose"]),
         (0.5, 0.15, ["vss", "lose"], ["clkb"]),
-        (1.0, 0.15, ["lose", "vss"], ["decide"]),
+        (2.0, 0.3, ["lose", "vss"], ["decide"]),
         (0.5, 0.15, ["vss", "drainp"], ["clkb"]),
         0.4,
         (0.5, 0.15, ["drainn", "vss"], ["clkb"]),
-        (1.0, 0.15, ["vss", "decide"], ["lose"]),
+        (2.0, 0.3, ["vss", "decide"], ["lose"]),
         (0.5, 0.15, ["decide", "vss"], ["clkb"]),
         (0.42, 0.15, ["decideb", "vss"], ["decide"]),
         (0.42, 0.15, ["set", "vss"], ["decideb"]),
@@ -378,11 +378,11 @@ def latch(sheet, y):
         (1.5, 0.15, ["resmid", "q"], ["reset"]),
         (0.84, 0.5, ["vdd", "reset"], ["loseb"]),
         (0.84, 0.15, ["vdd", "loseb"], ["lose"]),
-        (1.0, 0.35, ["lose", "drainp"], ["decide"], True),
+        (2.0, 0.35, ["lose", "drainp"], ["decide"], True),
         (2.0, 0.35, ["drainp", "source"], ["out"], True),
         (0.75, 0.5, ["source", "vdd", "source"], ["clkb", "clkb"]),
         (2.0, 0.35, ["source", "drainn"], ["ref"], True),
-        (1.0, 0.35, ["drainn", "decide"], ["lose"], True),
+        (2.0, 0.35, ["drainn", "decide"], ["lose"], True),
         (0.84, 0.15, ["decideb", "vdd"], ["decide"]),
         (0.84, 0.5, ["set", "vdd"], ["decideb"]),
         (1.0, 0.15, ["setmid", "vdd"], ["set"]),
@@ -417,6 +417,9 @@ VDD_X = 22.4          # between the switch lines and the held tail bias
 VHOLD_X = 23.2
 VSS_X = -23.8
 
+# rows of the input capacitor array, each with two Ccol and two Cramp units
+INPUT_ROWS = 4
+
 
 def end_tap(sheet, x, y0, y1):
     """An upright ntap strip centred on x, contacted along its length in met1."""
@@ -449,9 +452,9 @@ def unit_row(sheet, x, y, nets, unit, pitch):
 
 
 def hold_caps(sheet, y):
-    """Chold and Cout, equal units interleaved on one vss plate; returns the strap heights."""
+    """Chold, two units side by side on one vss plate; returns the height of its ref strap."""
     unit, pitch = 2.335, 3.175
-    nets = ["ref", "out", "ref", "out", "ref"]
+    nets = ["ref", "ref"]
     x0 = snap(-(len(nets) - 1) * pitch / 2 - unit / 2)
     s = sheet.at(0, 0)
     unit_row(s, x0, y, nets, unit, pitch)
@@ -464,23 +467,19 @@ def hold_caps(sheet, y):
     s.hwire("met2", y - 0.3, VSS_X, x1 - 0.2, 0.3)
     s.via2(VSS_X, y - 0.3)
 
-    # straps: out below the units, ref above
-    low, high = snap(y - 0.9), snap(y + unit + 0.5)
-    for index, net in enumerate(nets):
+    # top plates strapped above the units, out to the ref wire
+    # out has no capacitor here: its own drain and wiring capacitance balances Chold.
+    high = snap(y + unit + 0.5)
+    for index in range(len(nets)):
         ux = x0 + index * pitch
-        if net == "out":
-            s.rect("met4", ux, low, ux + unit, y)
-        else:
-            s.rect("met4", ux, y + unit, ux + unit, high)
-    s.hwire("met4", low, -OUT_X, x1 - unit / 2)
+        s.rect("met4", ux, y + unit, ux + unit, high)
     s.hwire("met4", high, x0 + unit / 2, OUT_X)
-    s.via3(-OUT_X, low)
     s.via3(OUT_X, high)
-    return low, high
+    return high
 
 
 def input_caps(sheet, y):
-    """Ccol and Cramp, 2 by 4 units in a checkerboard, in a ring of dummy units on vss.
+    """Ccol and Cramp, INPUT_ROWS by 4 units in a checkerboard, in a ring of dummy units on vss.
 
     Ccol's units (A) have their plates extended down and Cramp's (B) up, onto
     col and ramp wires in met2. The gcol and gramp trunks leave the array at the
@@ -490,11 +489,12 @@ def input_caps(sheet, y):
     # straps in the gap between the two active rows stay 1.4 um apart.
     unit, pitch, row_pitch = 7.0, 9.4, 10.4
     columns = [snap((i - 2.5) * pitch) for i in range(6)]
-    rows = [snap(y + j * row_pitch) for j in range(4)]
-    plan = {(1, 2): "A", (2, 2): "B", (3, 2): "A", (4, 2): "B",
-            (1, 1): "B", (2, 1): "A", (3, 1): "B", (4, 1): "A"}
+    rows = [snap(y + j * row_pitch) for j in range(INPUT_ROWS + 2)]
+    # checkerboard, B first in the lowest active row
+    plan = {(i, j): "BA"[(i + j) % 2] for i in range(1, 5) for j in range(1, INPUT_ROWS + 1)}
+    last = INPUT_ROWS + 1
+    active = rows[1:last]
     s = sheet.at(0, 0)
-    r2, r1 = rows[1], rows[2]
     for i, cx in enumerate(columns):
         for j, ry in enumerate(rows):
             x = cx - unit / 2
@@ -507,7 +507,7 @@ def input_caps(sheet, y):
             if kind == "D":
                 # dummy: its top plate tied to its own plate on the outer side
                 plate = [x - 0.14, ry - 0.14, x + unit + 0.14, ry + unit + 0.14]
-                if j in (0, 3):
+                if j in (0, last):
                     edge = ry - 0.6 if j == 0 else ry + unit + 0.6
                     s.rect("met4", x, min(ry, edge), x + unit, max(ry + unit, edge))
                     plate[1 if j == 0 else 3] = ry - 0.74 if j == 0 else ry + unit + 0.74
@@ -537,31 +537,33 @@ def input_caps(sheet, y):
                 s.rect("met4", x, ry - 1.0, x + unit, ry)
 
     # dummy ring joined in met3 and fed from vss below its corner
-    ring = [(i, j) for i in range(6) for j in range(4) if (i, j) not in plan]
+    ring = [(i, j) for i in range(6) for j in range(INPUT_ROWS + 2) if (i, j) not in plan]
     for i, j in ring:
-        if (i + 1, j) in ring and j in (0, 3):
+        if (i + 1, j) in ring and j in (0, last):
             s.rect("met3", columns[i] + 3.5, rows[j] + 3.0, columns[i + 1] - 3.5, rows[j] + 4.0)
         if (i, j + 1) in ring and i in (0, 5):
             s.rect("met3", columns[i] - 0.5, rows[j] + unit, columns[i] + 0.5, rows[j + 1])
 
     # col and ramp wires under the array, out to the top edge
     left, right = -GATE_X, GATE_X
-    top = rows[3] + unit + 1.5
-    s.hwire("met2", r1 - 0.3, left, columns[3] + 3.5 - 0.3, 0.3)
-    s.hwire("met2", r2 - 0.3, left, columns[4] + 3.5 - 0.3, 0.3)
-    s.vwire("met2", left, r2 - 0.3, top, 0.3)
-    s.hwire("met2", r1 + unit + 0.3, columns[2] - 3.5 + 0.3, right, 0.3)
-    s.hwire("met2", r2 + unit + 0.3, columns[1] - 3.5 + 0.3, right, 0.3)
-    s.vwire("met2", right, r2 + unit + 0.3, top, 0.3)
+    top = rows[last] + unit + 1.5
+    # each active row: col wire below and gcol strap above, from the left edge
+    # to its last A unit, ramp wire above and gramp strap below, from its
+    # first B unit to the right edge
+    for j, ry in enumerate(active, start=1):
+        last_a = max(i for i in range(1, 5) if plan[(i, j)] == "A")
+        first_b = min(i for i in range(1, 5) if plan[(i, j)] == "B")
+        s.hwire("met2", ry - 0.3, left, columns[last_a] + 3.5 - 0.3, 0.3)
+        s.hwire("met2", ry + unit + 0.3, columns[first_b] - 3.5 + 0.3, right, 0.3)
+        s.hwire("met4", ry + unit + 0.8, left, columns[last_a] + 3.5 - 0.2)
+        s.hwire("met4", ry - 0.8, columns[first_b] - 3.5 + 0.2, right)
+    s.vwire("met2", left, active[0] - 0.3, top, 0.3)
+    s.vwire("met2", right, active[0] + unit + 0.3, top, 0.3)
 
-    # gcol and gramp straps and trunks
-    s.hwire("met4", r1 + unit + 0.8, left, columns[3] + 3.5 - 0.2)
-    s.hwire("met4", r2 + unit + 0.8, left, columns[4] + 3.5 - 0.2)
-    s.hwire("met4", r1 - 0.8, columns[2] - 3.5 + 0.2, right)
-    s.hwire("met4", r2 - 0.8, columns[1] - 3.5 + 0.2, right)
+    # gcol and gramp trunks
     exit_y = rows[0] - 2.2
-    s.vwire("met4", left, exit_y, r1 + unit + 0.8)
-    s.vwire("met4", right, exit_y, r1 - 0.8)
+    s.vwire("met4", left, exit_y, active[-1] + unit + 0.8)
+    s.vwire("met4", right, exit_y, active[-1] - 0.8)
     s.via3(left, exit_y)
     s.via3(right, exit_y)
     return exit_y, top
@@ -639,13 +641,13 @@ def draw():
             s.via2(x, n_tracks[net])
     y = p_row.channel_top
 
-    # Chold and Cout
-    out_strap, ref_strap = hold_caps(sheet, y + 1.6)
+    # Chold
+    ref_strap = hold_caps(sheet, y + 1.6)
     y = ref_strap + 1.0
 
     # azh switch and its dummy, channel above
     # The dummy sits past the ref wire, so that its gate line does not cross ref.
-    devices = [(0.84, 0.15, ["out", "ref"], ["azh"]), 13.0, (0.42, 0.15, ["ref", "ref"], ["azhb"])]
+    devices = [(0.84, 0.15, ["out", "ref"], ["azh"]), 13.0, (0.5, 0.15, ["ref", "ref"], ["azhb"])]
     hold_row = place(sheet, centred(devices, 0), y + 1.0, 1, "n", devices)
     hold_row.tap("vss")
     hold_tracks = hold_row.route(["out ref", "vss", "azhb", "azh"],
@@ -693,10 +695,10 @@ def draw():
     upper_gates, _ = upper_row.route_gates(["taill tailr", "gcol", "space", "gramp"], gate_links)
     y = upper_row.channel_top
 
-    # tail row, fourteen units between end dummies
+    # tail row, ten units between end dummies
     # As in the pair, the gates (vhold) are contacted below the row and the
     # drains (tail) above it, so that the held node sees no tail wire beside it.
-    tail = (2.0, 1.0, ["vdd"] + ["vdd", "tail"] * 7 + ["vdd", "vdd"], ["vddl"] + ["vhold"] * 14 + ["vddr"])
+    tail = (2.0, 1.0, ["vdd"] + ["vdd", "tail"] * 5 + ["vdd", "vdd"], ["vddl"] + ["vhold"] * 10 + ["vddr"])
     y_tail = snap(y + 0.6 + 2 * PITCH + 0.45 + 0.52 + 0.3)
     tail_row = place(sheet, snap(-device_width(*tail) / 2), y_tail, 1, "p", [tail], gates_below=True)
     left, right, height = tail_row.extent

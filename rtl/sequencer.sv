@@ -22,7 +22,12 @@ module sequencer #(
     output logic ready
 );
 
-    localparam int AZ_CLOSE = BIAS_CYCLES + DISCHARGE_CYCLES;
+    // az and azh close as the discharge starts, so that the preamp holds the
+    // gates through the discharge's step on the column. Closed only after it,
+    // they pulled back a gate that the step had carried down, and that kicked
+    // the column above its level through Ccol.
+    localparam int AZ_CLOSE = BIAS_CYCLES;
+    localparam int DISCHARGE_END = BIAS_CYCLES + DISCHARGE_CYCLES;
     localparam int WIDTH = $clog2(READY + 1);
 
     logic [WIDTH-1:0] count;
@@ -68,7 +73,7 @@ module sequencer #(
             pd        <= 1'b0;
             count     <= step;
             settle    <= step < WIDTH'(SETTLE_CYCLES);
-            discharge <= step >= WIDTH'(BIAS_CYCLES) && step < WIDTH'(AZ_CLOSE);
+            discharge <= step >= WIDTH'(BIAS_CYCLES) && step < WIDTH'(DISCHARGE_END);
             az        <= step >= WIDTH'(AZ_CLOSE) && step < WIDTH'(AZ_OPEN);
             azh       <= step >= WIDTH'(AZ_CLOSE) && step < WIDTH'(AZH_OPEN);
             latch_arm <= step >= WIDTH'(AZ_OPEN);

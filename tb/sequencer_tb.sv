@@ -7,7 +7,8 @@ module sequencer_tb;
     localparam realtime PERIOD = 10.0;
     localparam int SETTLE_CYCLES = 90;
     localparam int BIAS_CYCLES = 80;
-    localparam int AZ_CLOSE = 82;
+    localparam int AZ_CLOSE = 80;
+    localparam int DISCHARGE_END = 82;
     localparam int AZ_OPEN = 136;
     localparam int AZH_OPEN = 148;
     localparam int READY = 150;
@@ -133,7 +134,7 @@ module sequencer_tb;
         if (cycles > BIAS_CYCLES) begin
             check_count("discharge rose", discharge_rises, 1);
             check_edge("discharge rise", discharge_rise, BIAS_CYCLES);
-            check_edge("discharge fall", discharge_fall, cycles > AZ_CLOSE ? AZ_CLOSE : cycles);
+            check_edge("discharge fall", discharge_fall, cycles > DISCHARGE_END ? DISCHARGE_END : cycles);
         end else
             check_count("discharge rose", discharge_rises, 0);
 
