@@ -38,7 +38,10 @@ xsettleinvn settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xholdpd vhold pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail off in power-down
 xpdinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for leakage
 xpdinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xcbias vhold vdd sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 250 fF, sized from its droop
+* Ten tail units put less gate capacitance on vhold than fourteen did, so the
+* settle switch's charge moved the held tail by 1.01% at ss with low passives.
+* 12.4 um brings vhold's capacitance back to what it was with fourteen units.
+xcbias vhold vdd sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4 $ 310 fF, sized from the settle switch's charge step
 
 * auto-zero switches
 * L 0.5 holds the off leakage near 0.01 nA at ff, 105 C, far below the gcol droop limit.
@@ -53,7 +56,7 @@ xazramp gramp az mirror vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.
 * the ramp at ss, 1.62 V, 105 C (one 12.7 fF unit on out cost 6 ns).
 * The shorted dummy takes back the channel charge that xazh leaves on Chold.
 * It is a little over half of xazh, which brings the trip with mismatch off to
-* +0.15, +0.16 and -0.05 mV at tt, ss and ff on the extracted core.
+* +0.10, +0.15 and -0.05 mV at tt, ss and ff on the extracted core.
 xazh out azh ref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the minimum, so that the dummy can be near half
 xazhdummy ref azhb ref vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ trims the trip with mismatch off across the corners
 xazhinvp azhb azh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for leakage

@@ -732,11 +732,12 @@ def draw():
     # hold capacitor beside the preamp, its plate on vdd, its top on vhold
     cy = snap(lower_tracks["tail"])
     x0 = VHOLD_X + 2.2
-    mim(s, x0, cy, 11.2, 11.2)
-    s.rect("met3", x0 - 0.14, cy - 0.5, x0 + 11.34, cy)
-    for k in range(26):
+    side = 12.4
+    mim(s, x0, cy, side, side)
+    s.rect("met3", x0 - 0.14, cy - 0.5, x0 + side + 0.14, cy)
+    for k in range(int((side - 0.6) / 0.427) + 1):
         s.via2(x0 + 0.3 + k * 0.427, cy - 0.3)
-    s.hwire("met2", cy - 0.3, VDD_X, x0 + 11.0, 0.3)
+    s.hwire("met2", cy - 0.3, VDD_X, x0 + side - 0.2, 0.3)
     s.via2(VDD_X, cy - 0.3)
     s.hwire("met4", cy + 8.0, VHOLD_X, x0 + 0.2)
     s.via3(VHOLD_X, cy + 8.0)
