@@ -8,7 +8,7 @@ reading of the plan against the specification added cases S1 to S4. A
 second review, of the plan as revised after the first circuit was measured,
 added R10 to R12, and the work on that revision added cases S5 to S8. A
 third review, of the drawn core and the time that its sign-off takes, added
-R13 to R17. The last column names the test and says what the sign-off run
+R13 to R17, and the work on the offset and power added R18 and R19. The last column names the test and says what the sign-off run
 that the README names shows.
 
 .. list-table::
@@ -52,7 +52,7 @@ that the README names shows.
      - A two-cycle discharge pulse lets the column approach its level from
        below, and az opens at 1.36 us.
      - ``wakeup`` starts the column at the previous row's reset level with
-       fd at the bottom of the swing and prints ``column_error_at_az_mv``. Met: at most 0.16 mV (ff), read just before the az edge (S8).
+       fd at the bottom of the swing and prints ``column_error_at_az_mv``. Met: at most 0.95 mV (ss), read just before the az edge (S8); az now closes as the discharge starts (R19).
    * - R5
      - A delay bench with the crossing just after an edge misses the worst
        clock phase.
@@ -78,9 +78,9 @@ that the README names shows.
      - The noise budget left out the Chold sample of the open-loop output and
        took too small an out node.
      - medium
-     - The matched Cout, and a third .noise phase with az open and azh
-       closed.
-     - ``noise`` prints its az, azh and compare terms. The azh term is read on ref, the held node, so that the azh switch's own noise on Chold is counted. Met: 315.4 uV at ff, 105 C, of which azh 195.3, compare 246.0 and az 29.6 uV (S5).
+     - A third .noise phase with az open and azh closed. The matched Cout
+       was later taken off out (R18).
+     - ``noise`` prints its az, azh and compare terms. The azh term is read on ref, the held node, so that the azh switch's own noise on Chold is counted. Met: 312.7 uV at ff, 105 C, of which azh 188.3, compare 247.4 and az 33.3 uV (S5).
    * - R9
      - The azh charge, too short a tracking and the ramp lag of a slow bench
        were left out of the offset budget.
@@ -129,7 +129,7 @@ that the README names shows.
        parameter.
      - ``wakeup`` starts from the power-down state and prints the held tail
        against the settled bias (row ``wakeup_tail_hold``, within 1%) and
-       ``column_error_at_az_mv`` (row ``wakeup_column``). Met: -0.13% at tt, -0.69% at ss and +0.10% at ff, column 0.16 mV at most. The settle count became 80 cycles and settle opens after az closes (S7).
+       ``column_error_at_az_mv`` (row ``wakeup_column``). Met: +0.53% at tt, -0.06% at ss and +0.70% at ff, column 0.95 mV at most. The settle count became 80 cycles and settle opens after az closes (S7).
    * - R11
      - The delay budget rested on a lag model that the first circuit
        contradicts, and the drawn core adds capacitance on out and ref.
@@ -138,7 +138,7 @@ that the README names shows.
        ``delay_slow_hot``, with margin for about 10 fF more on out.
      - ``delay`` at every corner and ``delay_slow_hot`` at ss, 1.62 V,
        105 C; ``stability`` after every change of the tail. Met on the
-       extracted core: 36.8 ns at ss and 36.9 ns at ss, 1.62 V, 105 C. The
+       extracted core: 35.3 ns at ss and 34.1 ns at ss, 1.62 V, 105 C (after R18). The
        drawn core put about 26 fF of wiring on out, more than the 10 fF
        budgeted; Chold and Cout were each cut by one unit to win it back
        (doc/failures/extracted-edge-lag.md).
@@ -154,8 +154,8 @@ that the README names shows.
        every corner and at ss, 1.62 V, 105 C. The bench now measures the
        closed-loop response of the zeroing loop on the extracted core,
        with no break in the loop, and still prints Tian's figure beside it.
-       Met on the extracted core: 77.1 deg at ss (80.4 tt, 80.5 ff), and
-       75.6 deg at ss, 1.62 V, 105 C. On the schematic with its estimated
+       Met on the extracted core: 86.9 deg at ff (87.2 tt, 87.5 ss), and
+       86.6 deg at ss, 1.62 V, 105 C. On the schematic with its estimated
        wire loads the two methods agreed within 0.3 deg at every corner
        (sizing/comparator.md).
    * - S5
@@ -168,7 +168,7 @@ that the README names shows.
        the az term with that factor. A second charge after azh opens, where
        nothing stores it, checks that the method sees a full shift.
      - ``noise`` prints ``redistribution``, ``redistribution_unstored``,
-       ``az_uv`` and ``az_ac_uv``. Met: factors of 0.010 to 0.109 in size against 1.03 to 1.15 unstored, and vn_uv 191.5 to 315.4 uV at 105 C.
+       ``az_uv`` and ``az_ac_uv``. Met: factors of 0.032 to 0.139 in size against 0.80 to 0.90 unstored, and vn_uv 204.3 to 312.7 uV at 105 C.
    * - S6
      - The SR stage loaded the latch's two outputs differently by its own
        state, so the latch favoured its last decision by about 30 mV at its
@@ -192,7 +192,7 @@ that the README names shows.
      - low
      - The column is read 1 ns before the edge's midpoint, and a test holds
        that a spike during the edge does not count.
-     - ``wakeup`` (row ``wakeup_column``). Met: 0.16 mV at most.
+     - ``wakeup`` (row ``wakeup_column``). Met: 0.95 mV at most.
    * - R13
      - Four times the area of the 2/0.35 um latch pair adds about 7 to 17 fF
        on each of out and ref, 2 to 5 ns at ss, 1.62 V, 105 C against 3.1 ns
@@ -204,9 +204,16 @@ that the README names shows.
        core, and a row that the levers cannot close stays pending with its
        best figure.
      - ``offset`` at every corner and with mismatch off, ``delay_slow_hot``,
-       ``power`` and ``noise`` on the extracted core after each change. The
-       latch is still 2/0.35 um in this revision, so no lever has been
-       tried. The offset at ff stays pending at 4.54 mV, with delay_slow_hot at 36.9 ns, power 97.4 uW and noise 315.4 uV at ff.
+       ``power`` and ``noise`` on the extracted core after each change, ten
+       attempts in doc/failures/offset-mismatch-ff.md. The longer pair
+       (2/0.7 um) failed to resolve at ss, -40 C on the extracted core, and
+       the wider one (4/0.35 um) moved the trip with mismatch off to -0.40
+       and -1.05 mV. The levers that the shares pointed to were the
+       cross-coupled devices (nfets 2/0.3 um, lvt pfets 2/0.35 um) and eight
+       input units a side, with Cout taken off out. Met: 1.19, 1.17 and
+       2.22 mV at tt, ss and ff, with ``delay_slow_hot`` 34.1 ns, power
+       87.2 uW and noise 312.7 uV at ff, in the sign-off run that the README
+       names.
    * - R14
      - The tail's spread from 19.7 uA at ss, -40 C to 38.5 uA at ff, 105 C is
        nearly all temperature, and flattening it costs 3 to 4 ns at ss,
@@ -215,7 +222,12 @@ that the README names shows.
      - The tail is not an offset lever, and the power budget books the
        built tail.
      - ``power`` at tt and ``delay_slow_hot`` after any bias change. The bias
-       is unchanged in this revision. Power reads 97.4 uW at tt and ``delay_slow_hot`` 36.9 ns.
+       is unchanged, but the tail went from fourteen to ten units once out
+       had lost its Cout and the delay had margin again
+       (doc/failures/active-power-extracted.md): power 87.2 uW at tt,
+       ``delay_slow_hot`` 34.1 ns, tail 14.1 to 27.5 uA over the corners.
+       The lower tail raised the gain from the gates at ff (21 against 12.8),
+       so it did not cost offset.
    * - R15
      - A 0.25 ns step moved one ff sample's average by 0.05 mV but its
        crossings by -0.50 and +0.60 mV and reversed their split.
@@ -243,7 +255,7 @@ that the README names shows.
        transient opens them in the sequencer's order. The bench prints the
        held tail against vbp at az opening, and a failed operating point
        fails the sample.
-     - ``offset`` prints ``tail_hold_mv`` at every corner. Met: -1.03, -0.99 and -1.17 mV at tt, ss and ff (the settle switch's charge), and every sample's operating point was solved.
+     - ``offset`` prints ``tail_hold_mv`` at every corner. Met: -1.47, -1.32 and -1.76 mV at tt, ss and ff (the settle switch's charge), and every sample's operating point was solved.
    * - R17
      - The offset bench and the other benches took 420 CPU-minutes, and
        every bench ran with a 0.05 to 0.1 ns print step, so CI could not end
@@ -254,3 +266,26 @@ that the README names shows.
        must end within 60 minutes, aiming at the specification's 30.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone, timed, with each
        bench's CPU-minutes in the README. Met: 23.6 minutes on two cores and 10.8 minutes on eight on a clean clone of commit f30f450 (45 CPU-minutes), against 58 minutes on eight cores before. The offset bench takes 24.6 of the two-core minutes and the conversion bench 11.6.
+   * - R18
+     - Cout matched to Chold on out costs about 0.5 ns of lag behind the
+       ramp for each femtofarad at ss, 1.62 V, 105 C: one 12.7 fF unit cost
+       6 ns on the extracted core, while out already carries 21 fF of wiring
+       and the pair's and the sink's drains.
+     - high
+     - out carries no Cout. Chold (two units) is balanced against out's own
+       drain and wiring capacitance, and the azh dummy (0.5 um) centres the
+       trip with mismatch off over the corners.
+     - ``offset_systematic`` at every corner and ``delay_slow_hot`` on the
+       extracted core. Met: +0.10, +0.15 and -0.05 mV, 34.1 ns.
+   * - R19
+     - With eight input units, az closing at the end of the discharge pulled
+       back a gate that the discharge had carried down, and the step kicked
+       the column about 50 mV above its level through Ccol. The follower only
+       pulls up, so the column was still 2.2 mV high when az opened at ss.
+     - medium
+     - az and azh close as the discharge starts (cycle 80), so the preamp
+       holds the gates through the column's step.
+     - ``wakeup_column`` and the sequencer's bench. Met: 0.95 mV at ss
+       (0.35 tt, 0.38 ff) against 1 mV, with little margin. At the crossing
+       ff, 1.98 V, 105 C with high passives it reads 1.66 mV and stays
+       pending (doc/failures/wakeup-column-kick.md).

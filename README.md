@@ -10,7 +10,7 @@ The noise of the comparator is estimated with the sampled-charge method. Each ph
  [pixel3t]--col--+--[column_load]--discharge    Cramp =|=
    |  sel        |        | vbn vbc                   |
   fd (bench PD)  +--Ccol =|=--gcol-[preamp]-----gramp-+
-                           |        |   | out--Cout=|=   Chold
+                           |        |   | out            Chold
  [bias]--vbp--settle--hold +--az----+   +--azh------=|=--ref
    | pd  vbn,vbc                        |                |
  [sequencer]--pd settle discharge az azh+--[strongarm]---+--SR--q
@@ -19,39 +19,39 @@ The noise of the comparator is estimated with the sampled-charge method. Each ph
 
 ## Results
 
-The figures below are read from the sign-off runs that `.ci/run` made on a clean clone of commit f30f450 with an empty HOME, pinned to two cores with `taskset -c 0,1`; later commits change only documents and the title of the conversion plot. In every dryreset bench the comparator is simulated from the capacitance extraction of its drawn core, and every other block (pixel, column load, bias, the kit's buffers and nand2) from its schematic with junction areas. The sign-off's own table calls these figures "on the schematic" because some cells have no layout; the From column says what each figure comes from. Where a row runs at several corners the table gives tt, ss and ff.
+The figures below are read from the sign-off runs of commit 49cf815 (`signoff run signoff/dryreset.toml` and `signoff run signoff/comparator.toml` on eight cores); the two-core CI run under CI time printed the same figures. In every dryreset bench the comparator is simulated from the capacitance extraction of its drawn core, and every other block (pixel, column load, bias, the kit's buffers and nand2) from its schematic with junction areas. The sign-off's own table calls these figures "on the schematic" because some cells have no layout; the From column says what each figure comes from. Where a row runs at several corners the table gives tt, ss and ff.
 
-That run printed `SIGNOFF PASS` for the comparator and `SIGNOFF OPEN` for dryreset. dryreset is therefore not signed off: the only failing row is `offset` at ff, which stays on `signoff/pending` with its best figure, 4.54 mV, as a row that analysis and three recorded attempts show out of reach in this topology (doc/failures/offset-mismatch-ff.md).
+That run printed `SIGNOFF PASS` for the comparator and `SIGNOFF PASS` for dryreset. Every row of the specification is met at every corner on the extracted core; only the stretch goal for the noise is missed at ff, and it gates nothing.
 
 | Row | Limit | tt | ss | ff | From | State |
 |---|---|---|---|---|---|---|
-| Comparator noise at the column, 105 C (`noise`) | at most 400 uV | 233.7 uV | 191.5 uV | 315.4 uV | extracted core, estimate from .noise and a transient | met |
-| Residual offset, \|mean\| + 3 sigma of 30 samples (`offset`) | within 3 mV | 1.93 mV | 1.73 mV | 4.54 mV | extracted core | missed at ff, pending |
-| Delay, ramp crossing to latched output (`delay`) | at most 40 ns | 33.2 ns | 36.8 ns | 23.4 ns | extracted core | met |
-| Delay at ss, 1.62 V, 105 C (`delay_slow_hot`, the project's row) | at most 40 ns | | 36.9 ns | | extracted core | met |
-| Wake-up to the first valid decision (`wakeup`) | at most 2 us | 1.56 us | 1.58 us | 1.56 us | extracted core | met |
-| Power-down current, ff, 1.98 V, 105 C (`standby`) | at most 200 nA | | | 76.9 nA | extracted core | met |
-| Active power, tt (`power`) | at most 100 uW | 97.4 uW | | | extracted core | met, 2.6% margin |
+| Comparator noise at the column, 105 C (`noise`) | at most 400 uV | 238.7 uV | 204.3 uV | 312.7 uV | extracted core, estimate from .noise and a transient | met |
+| Residual offset, \|mean\| + 3 sigma of 30 samples (`offset`) | within 3 mV | 1.19 mV | 1.17 mV | 2.22 mV | extracted core | met |
+| Delay, ramp crossing to latched output (`delay`) | at most 40 ns | 29.4 ns | 35.3 ns | 21.6 ns | extracted core | met |
+| Delay at ss, 1.62 V, 105 C (`delay_slow_hot`, the project's row) | at most 40 ns | | 34.1 ns | | extracted core | met |
+| Wake-up to the first valid decision (`wakeup`) | at most 2 us | 1.56 us | 1.57 us | 1.58 us | extracted core | met |
+| Power-down current, ff, 1.98 V, 105 C (`standby`) | at most 200 nA | | | 77.6 nA | extracted core | met |
+| Active power, tt (`power`) | at most 100 uW | 87.2 uW | | | extracted core | met |
 | Column swing, ss, 1.62 V, -40 C (`column_swing`) | at least 200 mV | | 264 mV | | schematic (no comparator in the bench) | met |
 | Model reset noise against transistors (`model_reset_noise`) | within 10% | -0.3% | -0.5% | -2.2% | model against the pixel's schematic | met |
-| Double-sampled code error, typical (`function_typical`) | within 1 step | -0.99 to -0.46 steps | | | extracted core | met, little margin |
-| Latched edges after their crossings, typical (`edges_typical`) | -10 to 40 ns | 28.4 to 38.1 ns | | | extracted core | met |
-| Double-sampled code error, every corner (`function`) | within 1 step | -0.99 to -0.46 | -0.21 to +0.61 | -0.47 to +0.01 | extracted core | met |
-| Auto-zero loop phase margin, closed-loop method (`autozero_stability`) | at least 60 deg | 80.4 deg | 77.1 deg | 80.5 deg | extracted core | met |
+| Double-sampled code error, typical (`function_typical`) | within 1 step | +0.36 to +0.58 steps | | | extracted core | met |
+| Latched edges after their crossings, typical (`edges_typical`) | -10 to 40 ns | 20.5 to 34.0 ns | | | extracted core | met |
+| Double-sampled code error, every corner (`function`) | within 1 step | +0.36 to +0.58 | -0.34 to +0.74 | -0.99 to -0.99 | extracted core | met, little margin at ff |
+| Auto-zero loop phase margin, closed-loop method (`autozero_stability`) | at least 60 deg | 87.2 deg | 87.5 deg | 86.9 deg | extracted core | met |
 | Bias start-up, worst of three runs (`bias_startup`) | at most 1000 ns | 469 ns | 477 ns | 259 ns | schematic (bias alone) | met |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | | | RTL in Icarus | met |
-| Sequencer through the stock flow | no violation, no negative slack | 0 violations, setup +0.74 ns, hold +0.17 ns | | | flow's slow and fast corners | met |
-| Stretch: comparator noise | at most 300 uV | 233.7 uV | 191.5 uV | 315.4 uV | extracted core | missed at ff (gates nothing) |
+| Sequencer through the stock flow | no violation, no negative slack | 0 violations, setup +0.74 ns, hold +0.18 ns | | | flow's slow and fast corners | met |
+| Stretch: comparator noise | at most 300 uV | 238.7 uV | 204.3 uV | 312.7 uV | extracted core | missed at ff (gates nothing) |
 
-The project's own rows from the design review are met in the same run: the systematic offset with mismatch off (+0.25, +0.21 and +0.15 mV at tt, ss and ff, limit 0.3 mV), the column's distance from final at az opening (0.16 mV at ff, limit 1 mV), the held tail against the settled bias (-0.68% at ss, limit 1%), settle falling 460 ns before az opens (at least 100 ns), no latch clock edge while zeroing or in power-down, q low at each ready edge, the preamp tail current (19.7 uA at ss, at least 8 uA) and the latch clock order through d_cosim. The comparator's own configuration reads its trip point on the extracted core alone at +0.20, +0.23 and +0.20 mV (tt, ss, ff; its own limit 0.3 mV), and the symmetry of its extraction: 47.3 and 47.0 fF of wiring on gcol and gramp (0.54% apart, its own limit 2%), Ccol and Cramp of 413.3 fF each (ratio 1.000), and 26.1 fF on out against 12.3 fF on ref, which Cout and Chold balance by their difference. Magic's and KLayout's DRC find no error and netgen's LVS matches. The core is 64.5 by 121.2 um (7815 um2).
+The project's own rows from the design review are met in the same run: the systematic offset with mismatch off (+0.10, +0.15 and -0.05 mV at tt, ss and ff, limit 0.3 mV), the column's distance from final at az opening (0.95 mV at ss, limit 1 mV, met with little margin), the held tail against the settled bias (+0.70% at ff, limit 1%), settle falling 460 ns before az opens (at least 100 ns), no latch clock edge while zeroing or in power-down, q low at each ready edge, the preamp tail current (14.1 uA at ss, at least 8 uA) and the latch clock order through d_cosim. The comparator's own configuration reads its trip point on the extracted core alone at +0.15, +0.23 and +0.03 mV (tt, ss, ff; its own limit 0.3 mV), and the symmetry of its extraction: 79.5 and 79.2 fF of wiring on gcol and gramp (0.32% apart, its own limit 2%), Ccol and Cramp of 826.6 fF each (ratio 1.000), and 21.0 fF on out against 9.6 fF on ref, which Chold balances with out's drains. Magic's and KLayout's DRC find no error and netgen's LVS matches. The core is 65.7 by 143.0 um (9393 um2).
 
-Four planted faults are rerun by the sign-off in a copy of the project, and each must fail its check: a disconnected bias start-up device (`bias_startup`), a sequencer that moves latch_en on the rising clock edge (`sequencer_bench`), a pixel follower drawn 0.8 um wide instead of 8 um (`column_swing`), which also moves the model's C2 from 5.1 to 0.5 fF, and, in the comparator's configuration, a pair finger whose gate the layout script straps to gramp (caught by LVS). All four were caught. The runs at the crossings of the specification's ranges are in doc/corner_crossings.md, with the core's benches rerun on the extracted core. One case misses there and stays on the pending list (`model_crossing_ss_hot`): at ss, 1.62 V, 105 C the reset-noise model reads +22.1% against the transistors. The model's double-sampled histograms (`make histograms`, 10^6 conversions a corner) are in doc/cds_histograms.md.
+The offset at ff was met by the levers that a split of its sigma pointed to: the latch's cross-coupled devices, which carried most of it on the extracted core, and eight input units a side for the column divider. Taking Cout off out bought back the delay, and the delay margin bought a tail of ten units instead of fourteen, which brought the power from 97.4 to 87.2 uW. The shares, the ten recorded attempts and the power breakdown by net are in doc/failures/offset-mismatch-ff.md and doc/failures/active-power-extracted.md. The larger input capacitors then kicked the column at wake-up, and az now closes as the discharge starts (doc/failures/wakeup-column-kick.md).
+
+Four planted faults are rerun by the sign-off in a copy of the project, and each must fail its check: a disconnected bias start-up device (`bias_startup`), a sequencer that moves latch_en on the rising clock edge (`sequencer_bench`), a pixel follower drawn 0.8 um wide instead of 8 um (`column_swing`), which also moves the model's C2 from 5.1 to 0.5 fF, and, in the comparator's configuration, a pair finger whose gate the layout script straps to gramp (caught by LVS). All four were caught. The runs at the crossings of the specification's ranges are in doc/corner_crossings.md, every bench rerun on the extracted core of commit 49cf815. Four cases miss there and stay on the pending list with their figures: at ss, 1.62 V, 105 C the reset-noise model reads +22.1% against the transistors (`model_crossing_ss_hot`) and the latest latched edge of the conversion falls 40.05 ns after its crossing against the typical row's 40 ns (`crossing_edges_ss_hot`); at ff, 1.98 V, 105 C with high passives the active power reads 109.7 uW against the typical row's 100 uW (`crossing_power_ff_passive_high`) and the column stands 1.66 mV from its level when az opens, against 1 mV (`crossing_wakeup_column_ff_passive_high`). The specification holds the latched edges and the power at tt only, where both are met. The model's double-sampled histograms (`make histograms`, 10^6 conversions a corner) are in doc/cds_histograms.md.
 
 ![Two rows at typical](doc/conversion_tt.png)
 
-The plot is the typical conversion of that two-core CI run, drawn by scripts/plot_conversion.py (`make plots` draws it from the last sign-off run in build/).
-
-The offset, delay and conversion figures moved from the previous revision because those benches were found to read the solver's error on the floating ref at ngspice's default tolerances. The offset rows now read 1.93, 1.73 and 4.54 mV against 1.78, 1.65 and 4.86 mV, the delay at ff 23.4 ns against 21.5 ns, and the conversion's worst double-sampled error at ff -0.47 against 0.00 steps. The comparisons, each against the previous bench, are in doc/failures/offset-bench-tolerance.md and doc/failures/bench-solver-tolerance.md.
+The plot is the typical conversion of the sign-off run of commit 49cf815, drawn by scripts/plot_conversion.py (`make plots` draws it from the last sign-off run in build/).
 
 ### CI time
 

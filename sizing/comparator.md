@@ -1,6 +1,6 @@
 # Comparator sizing
 
-The preamp is a PMOS-input five-transistor OTA. Its lag on a ramp is Rout times the out node capacitance (Cout of 25 fF, the pair's and the sink's drains, the latch input and, in the drawn core, about 26 fF of wire). This is A times C over gm, so a gain of 30 leaves gm as the only lever. The tail therefore has fourteen bias units.
+The preamp is a PMOS-input five-transistor OTA. Its lag on a ramp is Rout times the out node capacitance (the pair's and the sink's drains, the latch input and, in the drawn core, about 21 fF of wire). This is A times C over gm, so a gain of 30 leaves gm and the capacitance on out as the levers. The tail had fourteen bias units while out carried a 25 fF Cout; with Cout taken off out it has ten (doc/failures/offset-mismatch-ff.md, attempts 8 and 9).
 
 Both gates are zeroed to the mirror's Vgs. At ss, -40 C and 1.62 V the zeroed level, the pair's Vsg, the tail's saturation voltage and a 200 mV common-mode rise at the reset level must all fit under vdd, so the mirror sits close to weak inversion.
 
@@ -10,7 +10,7 @@ You can rerun the tables with `sizing/run.sh sizing/preamp_gmid.sp CORNER` (27 C
 
 | Device | Type | W/L (um) | Reason |
 |---|---|---|---|
-| Tail | pfet_01v8, 14 units | 2/1 each | 2 uA a unit at tt, about 20 uA at ss from the bias |
+| Tail | pfet_01v8, 10 units | 2/1 each | 2 uA a unit at tt, 14 uA at ss, -40 C from the bias |
 | Pair | pfet_01v8_lvt | 36/1.2 | L for gain at ff, W for gm/ID near 17 at ss |
 | Mirror | nfet_01v8_lvt | 12/2 | zeroed level 0.60 V at ss |
 
@@ -39,8 +39,8 @@ Compare-mode sweep of the pair length with eight units and 60 fF on out, at 27 C
 | Tail | pfet_01v8 | 1.5/0.5 | narrow for less kickback, L 0.5 for reset leakage |
 | Pair | pfet_01v8_lvt | 2/0.35 | light load on out and ref |
 | Output buffers | pfet_01v8 0.84/0.15 and 0.84/0.5, nfet_01v8 0.42/0.15 | two inverters a side | equal load on decide and lose whatever the SR stage holds |
-| Cross pfets | pfet_01v8_lvt | 1/0.35 | fast at 1.62 V |
-| Cross nfets | nfet_01v8 | 1/0.15 | speed |
+| Cross pfets | pfet_01v8_lvt | 2/0.35 | fast at 1.62 V; the width halves their part of the offset |
+| Cross nfets | nfet_01v8 | 2/0.3 | W/L kept for speed, four times the area for matching |
 | Reset | nfet_01v8 | 0.5/0.15 | clears in a half period |
 | SR pull-up on clear | pfet_01v8 | 1.5/0.5 | off in power-down, low leakage |
 
@@ -50,17 +50,17 @@ Compare-mode sweep of the pair length with eight units and 60 fF on out, at 27 C
 |---|---|---|---|
 | az switches | nfet_01v8 | 0.84/0.5 | low off leakage, and Ron with Ccol above the loop's unity gain |
 | settle switch | nfet_01v8 and pfet_01v8, transmission gate | 0.42/0.5 each | passes vbp at every corner, off leakage of pA |
-| Hold capacitor | cap_mim_m3_1 to vdd | 11.2 x 11.2 | 250 fF, with the tail gates about 0.5 pF |
+| Hold capacitor | cap_mim_m3_1 to vdd | 12.4 x 12.4 | 310 fF, with the ten tail gates about 0.5 pF |
 | azh switch | nfet_01v8 | 0.84/0.15 | twice the dummy |
-| azh dummy | nfet_01v8, shorted | 0.42/0.15 | takes back the switch charge on Chold |
+| azh dummy | nfet_01v8, shorted | 0.5/0.15 | takes back the switch charge on Chold, and centres the trip over the corners |
 | azh inverter | pfet_01v8, nfet_01v8 | 0.42/0.5, 0.42/0.15 | drives the dummy, L 0.5 for leakage |
-| Ccol, Cramp | cap_mim_m3_1 | four 7 x 7 units each | 413 fF, top plate on the gate |
-| Chold | cap_mim_m3_1 | three 2.335 x 2.335 units | 38 fF |
-| Cout | cap_mim_m3_1 | two 2.335 x 2.335 units | 25 fF, so that out's total with its drains and wiring is near ref's |
+| Ccol, Cramp | cap_mim_m3_1 | eight 7 x 7 units each | 826 fF, top plate on the gate, column divider 0.75 at ff |
+| Chold | cap_mim_m3_1 | two 2.335 x 2.335 units | 25 fF |
+| Cout | none | | out's own drains and wiring balance Chold; each femtofarad on out costs about 0.5 ns at ss, 1.62 V, 105 C |
 
 ## Results
 
-Every figure comes from the schematic with the real bias, as read by the sign-off run of this revision (`signoff run signoff/dryreset.toml`).
+Every figure comes from the schematic with the real bias, as read by the sign-off run of the revision before the core was drawn (four input units, Chold of three and Cout of two units, fourteen tail units, the latch at 1/0.15 and 1/0.35 um). They were not rerun for the present sizes; the README and the datasheet give the present figures.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|

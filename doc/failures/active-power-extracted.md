@@ -23,4 +23,8 @@ That is the 18 uW between the extracted core and the schematic. The ramp stays b
 
 ## Fix
 
-The preamp's tail is the largest single draw, 27.5 uA at tt with fourteen units. Once out had lost its Cout (the same note, attempt 8), `delay_slow_hot` read 30.3 ns, so the tail went to ten units: 86.0 uW at 34.2 ns. Twelve units would have left 93 uW. The larger latch that the offset needs adds about 1.4 uW (87.4 uW in its trial), and the sign-off run gives the figure in the README. The same breakdown on the final core reads 19.3 uW of wiring power, decide 3.8 and clkb 2.9 uW the largest. A tighter latch layout, with lose and decide on shorter tracks, is the next lever for power; it was not drawn.
+The preamp's tail is the largest single draw, 27.5 uA at tt with fourteen units. Once out had lost its Cout (the same note, attempt 8), `delay_slow_hot` read 30.3 ns, so the tail went to ten units: 86.0 uW at 34.2 ns. Twelve units would have left 93 uW. The larger latch that the offset needs adds about 1.2 uW (87.4 uW in its trial), and the sign-off run of commit 49cf815 reads 87.2 uW against 68.0 uW on the schematic of the same commit. The same breakdown on that core (trial copy of commit 49cf815) reads 19.0 uW of wiring power, with decide at 3.7 uW and clkb at 2.9 uW the largest. A tighter latch layout, with lose and decide on shorter tracks, is the next lever for power; it was not drawn.
+
+## At the crossings
+
+The specification holds the power at tt only, and the corner crossings hold the active bench's figure to the same 100 uW. At ff_passive_high (ff, 1.98 V, 105 C, high passives) it reads 109.7 uW on the extracted core, and 94.5 uW at ff, 1.62 V, 105 C (doc/corner_crossings.md). At ff, 105 C the tail runs 27.5 uA, and at 1.98 V the same switched capacitance draws 21% more than at 1.8 V. Bringing that case under 100 uW would need about a third off the tail at ff, which the delay at ss, 1.62 V, 105 C cannot give, so it stays on the pending list as `crossing_power_ff_passive_high` with its figure.
