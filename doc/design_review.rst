@@ -265,7 +265,7 @@ that the README names shows.
        set from times measured with ``taskset -c 0,1``, and a two-core run
        must end within 60 minutes, aiming at the specification's 30.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone, timed, with each
-       bench's CPU-minutes in the README. Met: 23.6 minutes on two cores and 10.8 minutes on eight on a clean clone of commit f30f450 (45 CPU-minutes), against 58 minutes on eight cores before. The offset bench takes 24.6 of the two-core minutes and the conversion bench 11.6.
+       bench's CPU-minutes in the README. Met: 25.0 minutes on two cores on a clean clone of commit 082c600 (49 CPU-minutes), against 58 minutes on eight cores before the benches were reworked. The offset bench takes 25.3 of the two-core minutes and the conversion bench 12.3.
    * - R18
      - Cout matched to Chold on out costs about 0.5 ns of lag behind the
        ramp for each femtofarad at ss, 1.62 V, 105 C: one 12.7 fF unit cost

@@ -19,7 +19,7 @@ The noise of the comparator is estimated with the sampled-charge method. Each ph
 
 ## Results
 
-The figures below are read from the sign-off runs of commit 49cf815 (`signoff run signoff/dryreset.toml` and `signoff run signoff/comparator.toml` on eight cores); the two-core CI run under CI time printed the same figures. In every dryreset bench the comparator is simulated from the capacitance extraction of its drawn core, and every other block (pixel, column load, bias, the kit's buffers and nand2) from its schematic with junction areas. The sign-off's own table calls these figures "on the schematic" because some cells have no layout; the From column says what each figure comes from. Where a row runs at several corners the table gives tt, ss and ff.
+The figures below are read from the sign-off runs of commit 49cf815 (`signoff run signoff/dryreset.toml` and `signoff run signoff/comparator.toml` on eight cores); the two-core CI run of commit 082c600 under CI time printed the same figures, value for value. In every dryreset bench the comparator is simulated from the capacitance extraction of its drawn core, and every other block (pixel, column load, bias, the kit's buffers and nand2) from its schematic with junction areas. The sign-off's own table calls these figures "on the schematic" because some cells have no layout; the From column says what each figure comes from. Where a row runs at several corners the table gives tt, ss and ff.
 
 That run printed `SIGNOFF PASS` for the comparator and `SIGNOFF PASS` for dryreset. Every row of the specification is met at every corner on the extracted core; only the stretch goal for the noise is missed at ff, and it gates nothing.
 
@@ -55,24 +55,24 @@ The plot is the typical conversion of the sign-off run of commit 49cf815, drawn 
 
 ### CI time
 
-`.ci/run` on a clean clone of commit f30f450 with an empty HOME took 23.6 minutes pinned to two cores (`taskset -c 0,1 bash .ci/run`, 45 CPU-minutes of user time) and 10.8 minutes on eight cores, both green, with the same figures. That is within the 60 minutes that a two-core run must meet and within the specification's aim of 30 minutes. A slower machine takes longer in proportion: this one ran an ff offset sample of the previous bench in 68 s, where the machine of the previous timing took 166 s, and at that ratio the two-core run would take about 58 minutes, just inside the bound. The previous revision took 58 minutes on eight cores and 420 CPU-minutes.
+`.ci/run` on a clean clone of commit 082c600 with an empty HOME took 25.0 minutes pinned to two cores (`taskset -c 0,1 bash .ci/run`, 49 CPU-minutes of user and system time) on an eight-core machine, and ended green: `SIGNOFF PASS comparator` and `SIGNOFF PASS dryreset`, with every figure equal to those of the eight-core sign-off runs of commit 49cf815 above. That is within the 60 minutes that a two-core run must meet and within the specification's aim of 30 minutes. The previous revision's clean clone of commit 04f406e took 25.2 minutes in the same way.
 
-The table gives each bench's minutes in the two-core run, summed over its runs from each run folder's first to its last file (one ngspice run a core, so close to CPU time). The previous column is the run-minutes of the eight-core run of commit 956d9df on a loaded machine.
+The table gives each bench's minutes in that two-core run, summed over its runs from each run folder's first to its last file (one ngspice run a core, so close to CPU time).
 
-| Bench | Runs | Minutes, two-core run | Seconds a run | Previous, minutes |
-|---|---|---|---|---|
-| offset | 93 | 24.6 | 15.8 | 331 |
-| conversion | 3 | 11.6 | 232 | 33 |
-| delay | 4 | 2.1 | 31 | 17 |
-| flow | 1 | 1.6 | 97 | under 3 |
-| wakeup | 3 | 1.5 | 30 | 14 |
-| noise | 3 | 1.2 | 23 | 13 |
-| cosim_smoke | 3 | 0.9 | 18 | under 3 |
-| model | 3 | 0.8 | 16 | under 3 |
-| core (comparator configuration) | 3 | 0.8 | 16 | under 3 |
-| active, standby, column, startup, stability, sequencer, symmetry | 11 | 0.8 | under 16 | under 3 each |
+| Bench | Runs | Minutes, two-core run | Seconds a run |
+|---|---|---|---|
+| offset | 93 | 25.3 | 16.3 |
+| conversion | 3 | 12.3 | 247 |
+| delay | 4 | 2.2 | 32 |
+| flow | 1 | 1.8 | 111 |
+| wakeup | 3 | 1.5 | 30 |
+| noise | 3 | 1.5 | 30 |
+| cosim_smoke | 3 | 1.0 | 20 |
+| model | 3 | 0.9 | 19 |
+| core (comparator configuration) | 3 | 0.9 | 18 |
+| active, standby, column, startup, stability, sequencer, symmetry | 11 | 0.8 | under 18 |
 
-The rest of the run (installing, building, the tests, DRC, LVS, extraction and the planted faults) took under two minutes. The conversion bench's three runs are the longest single runs and set the end of the eight-core run.
+The rest of the run (installing, building, the tests, DRC, LVS, extraction and the planted faults) took under two minutes. The conversion bench's three runs are the longest single runs.
 
 ## Getting started
 
