@@ -226,8 +226,9 @@ that the README names shows.
        had lost its Cout and the delay had margin again
        (doc/failures/active-power-extracted.md): power 87.2 uW at tt,
        ``delay_slow_hot`` 34.1 ns, tail 14.1 to 27.5 uA over the corners.
-       The lower tail raised the gain from the gates at ff (21 against 12.8),
-       so it did not cost offset.
+       The noise bench reads the gain from the gates at ff as 21.0 against
+       12.8 before (which of the changes raised it was not traced), and the
+       offset at ff fell, so the lower tail did not cost offset here.
    * - R15
      - A 0.25 ns step moved one ff sample's average by 0.05 mV but its
        crossings by -0.50 and +0.60 mV and reversed their split.

@@ -8,4 +8,4 @@ The lag behind the ramp is the preamp's Rout times the capacitance on out, over 
 
 ## State
 
-An eleventh tail unit would give back about 2 ns for about 3.5 uW at tt, which the 90 uW target of the power row does not leave. The case stays on the pending list as `crossing_edges_ss_hot` with its figure. Shorter wiring on out (21 fF now, about 0.5 ns a femtofarad there) is the lever that costs no power; it was not drawn in this revision.
+By the trend of the twelve- and ten-unit runs, an eleventh tail unit would give back about 2 ns for about 3.5 uW at tt, which the 90 uW target of the power row does not leave. The case stays on the pending list as `crossing_edges_ss_hot` with its figure. Shorter wiring on out (21 fF now, about 0.5 ns a femtofarad there) is the lever that costs no power; it was not drawn in this revision.

@@ -8,7 +8,7 @@ The sequencer closed az and azh at cycle 82, as the two-cycle discharge pulse en
 
 ## Fix
 
-az and azh now close at cycle 80, as the discharge starts (rtl/sequencer.sv, `AZ_CLOSE = BIAS_CYCLES`), so the preamp holds the gates while the discharge moves the column and nothing is stored on a floating gate. The column still rises about 25 mV above its level when the discharge ends, while the preamp restores gcol through Ccol, and settles from there. In the sign-off run of commit 49cf815 the row reads 0.95 mV at ss, within its 1 mV but with less margin than before (0.35 and 0.38 mV at tt and ff); the larger hold capacitor of that commit slowed the preamp's start and moved it from 0.84 mV. az still opens at cycle 136, so the wake-up time is unchanged. The sequencer's own bench checks the new edge (tb/sequencer_tb.sv).
+az and azh now close at cycle 80, as the discharge starts (rtl/sequencer.sv, `AZ_CLOSE = BIAS_CYCLES`), so the preamp holds the gates while the discharge moves the column and nothing is stored on a floating gate. The column still rises about 25 mV above its level when the discharge ends, while the preamp restores gcol through Ccol, and settles from there. In the sign-off run of commit 49cf815 the row reads 0.95 mV at ss, within its 1 mV but with less margin than before (0.35 and 0.38 mV at tt and ff); the larger hold capacitor of that commit moved it from 0.84 mV, for a reason that was not traced. az still opens at cycle 136, so the wake-up time is unchanged. The sequencer's own bench checks the new edge (tb/sequencer_tb.sv).
 
 ## Attempts and what is left
 
@@ -16,4 +16,4 @@ az and azh now close at cycle 80, as the discharge starts (rtl/sequencer.sv, `AZ
 2. **az closing at cycle 80, with the discharge:** 0.84 mV at ss, then 0.95 mV with the larger hold capacitor. Kept.
 3. **A discharge pulse of one cycle**, so that the column falls less far: 3.96 mV at ss, because at ss one cycle does not bring the column below the pixel's level, and it then comes down through the sink alone; 1.02 mV at ff_passive_high. Rejected.
 
-At the crossing ff_passive_high (ff, 1.98 V, 105 C, high passives) the row reads 1.66 mV: the discharge pulls the column 210 mV below its level there, and the follower, with the column's current set low by the high resistors, brings it back with a time constant of about 140 ns against the 540 ns before az opens. With four input units that crossing read 0.67 mV on the schematic. The lever left is the time between the discharge and az opening, which would move az, azh and ready later by about 18 cycles (wake-up 1.76 us against its 2 us) and every bench timed to the sequencer with them; it was not made in this revision. The case stays on the pending list as `crossing_wakeup_column_ff_passive_high` with its figure.
+At the crossing ff_passive_high (ff, 1.98 V, 105 C, high passives) the row reads 1.66 mV: the discharge pulls the column 210 mV below its level there, and the follower brings it back with a time constant of about 140 ns (read from the run's column waveform) against the 540 ns before az opens. With four input units that crossing read 0.67 mV on the schematic. The lever left is the time between the discharge and az opening, which would move az, azh and ready later by about 18 cycles (wake-up 1.76 us against its 2 us) and every bench timed to the sequencer with them; it was not made in this revision. The case stays on the pending list as `crossing_wakeup_column_ff_passive_high` with its figure.
