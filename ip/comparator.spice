@@ -5,7 +5,7 @@
 .subckt comparator col ramp az azh clkb pd settle q vbp vdd vss
 
 * input capacitors, eight 7 um units each, 826 fF
-* Eight units a side lift the column divider from 0.60 to 0.74 at ff, which
+* Eight units a side lift the column divider from 0.60 to 0.75 at ff, which
 * divides the latch's offset and every noise term referred through the gain.
 * The top plate (first terminal) goes on the gate, because the met3 bottom plate
 * carries the larger substrate parasitic and belongs on the driven side.

@@ -486,7 +486,7 @@ def input_caps(sheet, y):
     bottom, at -GATE_X and GATE_X. Returns the top of the array.
     """
     # The rows stand further apart than the columns, so that the gcol and gramp
-    # straps in the gap between the two active rows stay 1.4 um apart.
+    # straps in each gap between active rows stay 1.4 um apart.
     unit, pitch, row_pitch = 7.0, 9.4, 10.4
     columns = [snap((i - 2.5) * pitch) for i in range(6)]
     rows = [snap(y + j * row_pitch) for j in range(INPUT_ROWS + 2)]
@@ -537,7 +537,7 @@ def input_caps(sheet, y):
                 s.rect("met4", x, ry - 1.0, x + unit, ry)
 
     # dummy ring joined in met3 and fed from vss below its corner
-    ring = [(i, j) for i in range(6) for j in range(INPUT_ROWS + 2) if (i, j) not in plan]
+    ring = [(i, j) for i in range(len(columns)) for j in range(len(rows)) if (i, j) not in plan]
     for i, j in ring:
         if (i + 1, j) in ring and j in (0, last):
             s.rect("met3", columns[i] + 3.5, rows[j] + 3.0, columns[i + 1] - 3.5, rows[j] + 4.0)
