@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dryreset.toml
 BUILD := build/rtl
 
-.PHONY: all setup rtl layout conversion plots histograms sequencer-bench test signoff clean
+.PHONY: all setup rtl layout conversion plots histograms crossings-model release-noise-check sequencer-bench test signoff clean
 
 all: rtl layout
 
@@ -55,6 +55,32 @@ histograms: setup
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff -j $(HISTOGRAM_JOBS) --out $(HISTOGRAM_RUN)
 	PYTHONPATH=. $(PYTHON) -m model.histograms --model-run $(HISTOGRAM_RUN) --values $(HISTOGRAM_VALUES) \
 		--table $(HISTOGRAM_PAGE).md --plot $(HISTOGRAM_PAGE).png
+
+# Run the model at the twelve crossings of process, supply (1.62, 1.98 V) and
+# temperature (-40, 105 C) on the pixel's schematic, outside CI
+CROSSING_JOBS ?= 4
+CROSSINGS_MODEL_RUN ?= build/crossings/model
+
+crossings-model: setup
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff --at vdd=1.62,1.98 --at temp=-40,105 \
+		-j $(CROSSING_JOBS) --out $(CROSSINGS_MODEL_RUN)
+
+# Release the pixel on transient noise at the crossings whose reset pole lies near
+# the follower's, from the folders of make crossings-model, outside CI
+RELEASE_NOISE_CORNERS ?= tt_temp_-40.0_vdd_1.62 tt_temp_105.0_vdd_1.62 ss_temp_-40.0_vdd_1.62 ss_temp_105.0_vdd_1.62 \
+	ff_temp_-40.0_vdd_1.62
+RELEASE_NOISE_RUN ?= build/crossings/release_noise
+
+release-noise-check: setup
+	for corner in $(RELEASE_NOISE_CORNERS); do \
+		test -d $(CROSSINGS_MODEL_RUN)/spec/model/$$corner || { echo "release-noise-check: no $$corner, run make crossings-model first" >&2; exit 1; }; \
+	done
+	mkdir -p $(RELEASE_NOISE_RUN)
+	for corner in $(RELEASE_NOISE_CORNERS); do \
+		$(PYTHON) scripts/release_noise_check.py $(CROSSINGS_MODEL_RUN)/spec/model/$$corner --jobs $(CROSSING_JOBS) \
+			--out $(RELEASE_NOISE_RUN)/$$corner > $(RELEASE_NOISE_RUN)/$$corner.txt || exit 1; \
+	done
+	for corner in $(RELEASE_NOISE_CORNERS); do echo "$$corner"; cat $(RELEASE_NOISE_RUN)/$$corner.txt; done
 
 sequencer-bench: rtl
 	$(PYTHON) scripts/sequencer_bench.py --check

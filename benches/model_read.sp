@@ -57,5 +57,13 @@ let high_i_im = imag(i(vsense))
 let high_v_re = real(v(fd))
 let high_v_im = imag(v(fd))
 print high_i_re high_i_im high_v_re high_v_im
+
+* sweep of the column against fd, for the follower's pole
+ac dec @SWEEP_DECADE@ @FOLLOWER_START@ @FOLLOWER_STOP@
+let follower_re = real(v(col) / v(fd))
+let follower_im = imag(v(col) / v(fd))
+set wr_singlescale
+set wr_vecnames
+wrdata @FOLLOWER@ follower_re follower_im
 .endc
 .end

@@ -65,5 +65,13 @@ wrdata @SWEEP@ sweep_i_re sweep_i_im sweep_v_re sweep_v_im
 noise v(fd) vreset dec 20 10 100g
 let noise_on_v = onoise_total
 print noise_on_v
+
+* noise on the column and between fd and the column, for how much of fd's noise the column carries
+noise v(col) vreset dec 20 10 100g
+let noise_col_v = onoise_total
+print noise_col_v
+noise v(fd,col) vreset dec 20 10 100g
+let noise_diff_v = onoise_total
+print noise_diff_v
 .endc
 .end

@@ -5,8 +5,8 @@ import os
 import sys
 
 from meas.spice import BenchError, check_cells, parse_figures, simulate, write_spiceinit
-from model.reset_noise import (BOLTZMANN, capacitance, capacitive_current, ktc_noise, reset_pole,
-                               sampled_reset_noise)
+from model.reset_noise import (BOLTZMANN, capacitance, capacitive_current, follower_pole, follower_share,
+                               ktc_noise, released_reset_noise, reset_pole)
 
 CELLS = ("pixel3t", "column_load", "bias", "sky130_fd_sc_hd__buf_2")
 
@@ -20,50 +20,77 @@ SWEEP_STOP = 100e9
 SWEEP_DECADE = 20
 SWEEP_COLUMNS = ["frequency", "sweep_i_re", "sweep_i_im", "sweep_v_re", "sweep_v_im"]
 
+FOLLOWER = "model_follower_sweep.data"
+FOLLOWER_START = 10e3
+FOLLOWER_STOP = 10e9
+FOLLOWER_COLUMNS = ["frequency", "follower_re", "follower_im"]
+
+# step on the held column's reset drain and on the kicked column's load, and when
+# the kick comes before the release
 STEP = 1e-3
-STEP_WINDOW = 5
+RELEASE = 10e-9
+KICK_LEAD = 1e-9
 SETTLE = 1e-6
+
+RELEASE_NAMES = ["t_open", "held_fd_v", "held_col_v", "held_after_v", "kick_fd_v", "kick_col_v", "kick_after_v",
+                 "fd_release_v"]
 
 
 def phasor(values, prefix):
     return complex(values[f"{prefix}_re"], values[f"{prefix}_im"])
 
 
-def read_sweep(path):
-    """Frequencies and fd admittances of the reset-on sweep, as written by wrdata."""
+def read_data(path, columns, start, stop):
+    """Frequencies and values of an AC sweep, as written by wrdata, checked against its range."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
-        raise BenchError(f"no reset-on sweep: {error}") from error
-    if not lines or [name.lower() for name in lines[0]] != SWEEP_COLUMNS:
-        raise BenchError(f"{path}: header is not {' '.join(SWEEP_COLUMNS)}")
-    points = round(SWEEP_DECADE * math.log10(SWEEP_STOP / SWEEP_START)) + 1
+        raise BenchError(f"no sweep: {error}") from error
+    if not lines or [name.lower() for name in lines[0]] != columns:
+        raise BenchError(f"{path}: header is not {' '.join(columns)}")
+    points = round(SWEEP_DECADE * math.log10(stop / start)) + 1
     if len(lines) - 1 != points:
         raise BenchError(f"{path}: {len(lines) - 1} points where the sweep has {points}")
 
     # read each point
-    frequencies = []
-    admittances = []
+    rows = []
     for number, fields in enumerate(lines[1:], start=2):
         try:
-            frequency, current_re, current_im, voltage_re, voltage_im = (float(field) for field in fields)
+            values = [float(field) for field in fields]
         except ValueError:
-            raise BenchError(f"{path}, line {number}: not five numbers") from None
-        values = (frequency, current_re, current_im, voltage_re, voltage_im)
+            raise BenchError(f"{path}, line {number}: not numbers") from None
+        if len(values) != len(columns):
+            raise BenchError(f"{path}, line {number}: {len(values)} numbers where the header has {len(columns)}")
         if not all(math.isfinite(value) for value in values):
             raise BenchError(f"{path}, line {number}: a value is not finite")
+        rows.append(values)
+
+    # check both ends
+    first, last = rows[0][0], rows[-1][0]
+    if not (math.isclose(first, start, rel_tol=1e-6) and math.isclose(last, stop, rel_tol=1e-6)):
+        raise BenchError(f"{path}: sweep runs from {first:g} to {last:g} Hz")
+    return rows
+
+
+def read_sweep(path):
+    """Frequencies and fd admittances of the reset-on sweep."""
+    frequencies = []
+    admittances = []
+    for number, (frequency, current_re, current_im, voltage_re, voltage_im) in enumerate(
+            read_data(path, SWEEP_COLUMNS, SWEEP_START, SWEEP_STOP), start=2):
         voltage = complex(voltage_re, voltage_im)
         if voltage == 0:
             raise BenchError(f"{path}, line {number}: no AC voltage on fd")
         frequencies.append(frequency)
         admittances.append(complex(current_re, current_im) / voltage)
-
-    # check both ends
-    start, stop = frequencies[0], frequencies[-1]
-    if not (math.isclose(start, SWEEP_START, rel_tol=1e-6) and math.isclose(stop, SWEEP_STOP, rel_tol=1e-6)):
-        raise BenchError(f"{path}: sweep runs from {start:g} to {stop:g} Hz")
     return frequencies, admittances
+
+
+def read_follower(path):
+    """Frequencies and column-to-fd gains of the reset-off sweep."""
+    rows = read_data(path, FOLLOWER_COLUMNS, FOLLOWER_START, FOLLOWER_STOP)
+    return [row[0] for row in rows], [complex(row[1], row[2]) for row in rows]
 
 
 def node_capacitance(frequency, values, band):
@@ -75,12 +102,45 @@ def node_capacitance(frequency, values, band):
     return capacitance(frequency, capacitive_current(current, voltage), voltage)
 
 
-def extract(reset, read, release, sweep, temperature):
-    """Pixel capacitances, gain, excess factor and both noise figures from the three runs.
+def release_map(release):
+    """alpha and beta in fd's final level, alpha fd + beta col, from fd and the column at release.
+
+    The held column starts with fd and the column a step up, the column following fd,
+    and the kicked column has its column kicked just before the release. Each gives
+    one equation in alpha and beta.
+    """
+    held_fd, held_col, held_after = release["held_fd_v"], release["held_col_v"], release["held_after_v"]
+    kick_fd, kick_col, kick_after = release["kick_fd_v"], release["kick_col_v"], release["kick_after_v"]
+    if not (held_fd > 0.5 * STEP and kick_col > 0.5 * STEP):
+        raise BenchError(f"held fd {held_fd:g} V and kicked column {kick_col:g} V are not near the {STEP:g} V step")
+    determinant = held_fd * kick_col - held_col * kick_fd
+    if abs(determinant) < 0.1 * held_fd * kick_col:
+        raise BenchError(f"the held and kicked columns give no two equations (determinant {determinant:g} V2)")
+    alpha = (held_after * kick_col - held_col * kick_after) / determinant
+    beta = (held_fd * kick_after - held_after * kick_fd) / determinant
+    return alpha, beta
+
+
+def released_gain(alpha, beta, col_share, col_power):
+    """Gain of fd's reset-on noise through the release.
+
+    col_share is the covariance of the column's noise with fd's, and col_power the
+    column's noise power, both over fd's noise power, from the reset-on .noise runs.
+    """
+    power = alpha ** 2 + 2 * alpha * beta * col_share + beta ** 2 * col_power
+    if not power > 0:
+        raise BenchError(f"released noise power {power:g} times fd's is not positive")
+    return math.sqrt(power)
+
+
+def extract(reset, read, release, sweep, follower, temperature):
+    """Pixel capacitances, gain, poles, excess factor and both noise figures from the three runs.
 
     With reset off, fd sees C1 + (1 - Av) C2 while the follower tracks, and C1 + C2
     once the column is held. With reset on and the column held, it sees C1 + C2 + dC.
-    The noise charge is sampled on the reset-on C(f) at the reset pole.
+    The model splits fd's reset-on noise at the follower's pole. The transistor estimate
+    takes fd's and the column's reset-on noise from .noise and the release from the
+    transient.
     """
     c_read = node_capacitance(LOW_FREQUENCY, read, "low")
     c_held = node_capacitance(HIGH_FREQUENCY, read, "high")
@@ -97,12 +157,14 @@ def extract(reset, read, release, sweep, temperature):
     if c1 <= 0 or c2 <= 0:
         raise BenchError(f"C1 {c1:g} F and C2 {c2:g} F must both be positive")
 
-    # reset pole and the capacitance the charge is sampled on
+    # reset pole, the capacitance there, the follower's pole and the share between them
     # The conductance is taken at the first sweep point, far below both poles, because
     # near the follower's pole the bootstrapped gate adds a negative real part.
     frequencies, admittances = sweep
     try:
         pole, c_reset = reset_pole(frequencies, admittances, admittances[0].real)
+        follower = follower_pole(*follower)
+        share = follower_share(pole, follower)
     except ValueError as error:
         raise BenchError(str(error)) from None
 
@@ -112,22 +174,35 @@ def extract(reset, read, release, sweep, temperature):
         raise BenchError(f"reset-on noise {noise_on:g} V is not positive")
     rho = noise_on ** 2 * c_reset / (BOLTZMANN * temperature)
 
-    # redistribution gain from the release transient
-    if abs(release["step_before_v"]) < 0.1 * STEP:
-        raise BenchError(f"fd moved {release['step_before_v']:g} V for a {STEP:g} V step before release")
-    gain = release["step_after_v"] / release["step_before_v"]
+    # the column's part of fd's noise, from the reset-on .noise runs
+    noise_col, noise_diff = reset["noise_col_v"], reset["noise_diff_v"]
+    if noise_col <= 0 or noise_diff <= 0:
+        raise BenchError(f"column noise {noise_col:g} V and fd-to-column noise {noise_diff:g} V must be positive")
+    col_power = (noise_col / noise_on) ** 2
+    col_share = (noise_on ** 2 + noise_col ** 2 - noise_diff ** 2) / (2 * noise_on ** 2)
 
-    model = sampled_reset_noise(c_reset, c1, c2, av, rho, temperature)
+    # release from the transient
+    alpha, beta = release_map(release)
+    gain = released_gain(alpha, beta, col_share, col_power)
+
+    model = released_reset_noise(c_reset, c1, c2, av, dc, rho, temperature, share)
     transistor = noise_on * gain
     return {"C1_ff": c1 * 1e15,
             "C2_ff": c2 * 1e15,
             "dC_ff": dc * 1e15,
             "c_on_tracking_ff": c_on_tracking * 1e15,
             "reset_pole_mhz": pole * 1e-6,
+            "follower_pole_mhz": follower * 1e-6,
+            "follower_share": share,
             "c_reset_ff": c_reset * 1e15,
             "av": av,
             "rho": rho,
+            "column_share": col_share,
+            "column_power": col_power,
+            "release_alpha": alpha,
+            "release_beta": beta,
             "redistribution_gain": gain,
+            "model_gain": model / noise_on,
             "reset_tau_ns": reset_time_constant(reset) * 1e9,
             "noise_on_uv": noise_on * 1e6,
             "ktc_uv": ktc_noise(c1, c2, av, temperature) * 1e6,
@@ -139,8 +214,8 @@ def extract(reset, read, release, sweep, temperature):
 def reset_time_constant(reset):
     """fd against the reset switch conductance, column held.
 
-    This is the longer of the two time constants, so the release bench uses it for
-    its step window.
+    This is the longer of the two time constants, so the release bench takes its
+    time step from it.
     """
     current = phasor(reset, "low_i")
     voltage = phasor(reset, "low_v")
@@ -153,38 +228,40 @@ def reset_time_constant(reset):
 def run(folder, header, netlist, temperature):
     write_spiceinit(folder)
     check_cells(netlist, CELLS)
-    common = {"HEADER": header, "NETLIST": netlist, "LOW": LOW_FREQUENCY, "HIGH": HIGH_FREQUENCY}
+    common = {"HEADER": header, "NETLIST": netlist, "LOW": LOW_FREQUENCY, "HIGH": HIGH_FREQUENCY,
+              "SWEEP_DECADE": SWEEP_DECADE}
     band = ["i_re", "i_im", "v_re", "v_im"]
 
     # reset on
     sweep_path = os.path.join(folder, SWEEP)
-    if os.path.exists(sweep_path):
-        os.remove(sweep_path)
-    sweep_tokens = {"SWEEP": SWEEP, "SWEEP_START": f"{SWEEP_START:g}", "SWEEP_STOP": f"{SWEEP_STOP:g}",
-                    "SWEEP_DECADE": SWEEP_DECADE}
+    follower_path = os.path.join(folder, FOLLOWER)
+    for path in (sweep_path, follower_path):
+        if os.path.exists(path):
+            os.remove(path)
+    sweep_tokens = {"SWEEP": SWEEP, "SWEEP_START": f"{SWEEP_START:g}", "SWEEP_STOP": f"{SWEEP_STOP:g}"}
     reset = simulate(folder, "model_reset", "model_reset.sp", {**common, **sweep_tokens},
-                     ["fd_reset_v", "noise_on_v"] + [f"{side}_{name}" for side in ("low", "high") for name in band])
+                     ["fd_reset_v", "noise_on_v", "noise_col_v", "noise_diff_v"]
+                     + [f"{side}_{name}" for side in ("low", "high") for name in band])
     sweep = read_sweep(sweep_path)
     tau = reset_time_constant(reset)
     print(f"reset time constant {tau * 1e9:.3g} ns", file=sys.stderr)
 
     # release transient
-    step_time = 10e-9
-    release_time = step_time + STEP_WINDOW * tau
-    edge = max(tau / 10, 50e-12)
-    timing = {"STEP": STEP, "STEP_TIME": f"{step_time:.6g}", "STEP_END": f"{step_time + edge:.6g}",
-              "RELEASE": f"{release_time:.6g}", "RELEASE_END": f"{release_time + 100e-12:.6g}",
-              "SETTLED": f"{release_time + SETTLE:.6g}", "STOP": f"{release_time + 1.2 * SETTLE:.6g}",
+    timing = {"STEP": STEP, "KICK": f"{RELEASE - KICK_LEAD:.6g}", "KICK_END": f"{RELEASE - KICK_LEAD + 100e-12:.6g}",
+              "RELEASE": f"{RELEASE:.6g}", "RELEASE_END": f"{RELEASE + 100e-12:.6g}",
+              "SETTLED": f"{RELEASE + SETTLE:.6g}", "STOP": f"{RELEASE + 1.2 * SETTLE:.6g}",
               "TSTEP": f"{min(tau / 10, 1e-9):.6g}", "TMAX": f"{min(tau / 10, 2e-9):.6g}"}
-    release = simulate(folder, "model_release", "model_release.sp", {**common, **timing},
-                       ["step_before_v", "step_after_v", "fd_release_v"])
+    release = simulate(folder, "model_release", "model_release.sp", {**common, **timing}, RELEASE_NAMES)
 
     # reset off, fd at its released level
+    follower_tokens = {"FOLLOWER": FOLLOWER, "FOLLOWER_START": f"{FOLLOWER_START:g}",
+                       "FOLLOWER_STOP": f"{FOLLOWER_STOP:g}"}
     read = simulate(folder, "model_read", "model_read.sp",
-                    {**common, "FD_LEVEL": f"{release['fd_release_v']:.6f}"},
+                    {**common, **follower_tokens, "FD_LEVEL": f"{release['fd_release_v']:.6f}"},
                     ["fd_read_v", "low_col_re", "low_col_im"]
                     + [f"{side}_{name}" for side in ("low", "high") for name in band])
-    return extract(reset, read, release, sweep, temperature)
+    follower = read_follower(follower_path)
+    return extract(reset, read, release, sweep, follower, temperature)
 
 
 def main():

@@ -37,9 +37,61 @@ def reset_noise(c1, c2, av, dc, rho, temperature):
     return math.sqrt(sampled_charge_variance(c1, c2, dc, rho, temperature)) / read_capacitance(c1, c2, av)
 
 
-def sampled_reset_noise(c_reset, c1, c2, av, rho, temperature):
-    """Reset noise when the charge is sampled on c_reset, the reset-on C(f) at the reset pole."""
-    return math.sqrt(rho * BOLTZMANN * temperature * c_reset) / read_capacitance(c1, c2, av)
+def follower_share(reset_pole, follower_pole):
+    """k = f_f / (f_r + f_f), the part of the reset-on noise power on fd that the column follows.
+
+    With reset on, fd's noise falls off at the reset pole f_r, and the column follows fd
+    through the follower's pole f_f. For two single poles the column carries Av k of fd's
+    noise in phase with it, and Av^2 k of its power.
+    """
+    if not (reset_pole > 0 and follower_pole > 0):
+        raise ValueError(f"poles {reset_pole:g} and {follower_pole:g} Hz must both be positive")
+    return follower_pole / (reset_pole + follower_pole)
+
+
+def released_reset_noise(c_on, c1, c2, av, dc, rho, temperature, share):
+    """Reset noise on fd after release, when the column follows the share k of fd's noise.
+
+    With reset on, fd holds rho kT / c_on. When reset opens, fd keeps the charge
+    (C1 + C2 + dC) v_fd - C2 v_col, which then lands on C1 + (1 - Av) C2. On the part of
+    the noise that the column misses the charge is (C1 + C2 + dC) v_fd, and on the part
+    that it follows, (C1 + (1 - Av) C2 + dC) v_fd:
+
+        v^2 = rho kT / c_on * [(1 - k) (C1 + C2 + dC)^2 + k (C1 + (1 - Av) C2 + dC)^2] / (C1 + (1 - Av) C2)^2
+
+    A hard reset (k = 0, c_on = C1 + C2 + dC) gives the sampled-charge formula.
+    """
+    if not 0 <= share <= 1:
+        raise ValueError(f"follower share {share:g} is outside 0 to 1")
+    held = c1 + c2 + dc
+    tracking = read_capacitance(c1, c2, av) + dc
+    charge = rho * BOLTZMANN * temperature / c_on * ((1 - share) * held ** 2 + share * tracking ** 2)
+    return math.sqrt(charge) / read_capacitance(c1, c2, av)
+
+
+def follower_pole(frequencies, gains):
+    """Follower's pole, where |col/fd| with reset off falls 3 dB below its value at the sweep's start."""
+    if len(frequencies) < 2 or len(frequencies) != len(gains):
+        raise ValueError(f"{len(frequencies)} frequencies for {len(gains)} gains")
+    target = abs(gains[0]) / math.sqrt(2)
+    if not target > 0:
+        raise ValueError("no follower gain at the sweep's start")
+
+    # walk up the sweep to the first crossing
+    previous = None
+    for frequency, gain in zip(frequencies, gains):
+        magnitude = abs(gain)
+        if not (math.isfinite(frequency) and frequency > 0 and math.isfinite(magnitude)):
+            raise ValueError(f"sweep point {frequency} Hz, gain {magnitude} is not usable")
+        if previous is not None:
+            low_frequency, low = previous
+            if frequency <= low_frequency:
+                raise ValueError(f"sweep frequency {frequency:g} Hz does not rise")
+            if low >= target > magnitude:
+                share = math.log(low / target) / math.log(low / magnitude)
+                return math.exp(math.log(low_frequency) + share * math.log(frequency / low_frequency))
+        previous = (frequency, magnitude)
+    raise ValueError(f"follower gain stays above {target:g} up to {previous[0]:g} Hz")
 
 
 def reset_pole(frequencies, admittances, conductance):
