@@ -65,8 +65,8 @@ crossings-model: setup
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff --at vdd=1.62,1.98 --at temp=-40,105 \
 		-j $(CROSSING_JOBS) --out $(CROSSINGS_MODEL_RUN)
 
-# Release the pixel on transient noise at the crossings whose reset pole lies near
-# the follower's, from the folders of make crossings-model, outside CI
+# Release the pixel on transient noise at the crossings whose reset pole lies within
+# a factor of 20 of the follower's, from the folders of make crossings-model, outside CI
 RELEASE_NOISE_CORNERS ?= tt_temp_-40.0_vdd_1.62 tt_temp_105.0_vdd_1.62 ss_temp_-40.0_vdd_1.62 ss_temp_105.0_vdd_1.62 \
 	ff_temp_-40.0_vdd_1.62
 RELEASE_NOISE_RUN ?= build/crossings/release_noise

@@ -2,7 +2,7 @@
 
 dryreset is a column-comparator macro for the single-slope ADC of a 3T-pixel imager in SKY130. It holds one pixel, its 2 pF column line with a cascoded NMOS load, a beta-multiplier bias, an auto-zeroed PMOS-input preamp with MIM capacitors, a StrongARM latch and a SystemVerilog sequencer. The comparator and its bias power down between rows and wake within 2 us.
 
-The noise of the comparator is estimated with the sampled-charge method. Each phase of the auto-zero (az closed, az open with azh closed, compare) gets its own `.noise` run. The charge sampled on the gates when az opens is referred to the column by a transient that places a known charge there and measures the shift of the trip point, which Chold's tracking of the output all but cancels. The output noise frozen on Chold and the compare-phase noise are referred through the column-to-output gain. The preamp's tail bias is held on a capacitor from before auto-zero to the end of the row, so the bias line's noise is the same in the sample and in the comparison. The pixel's reset noise is modelled the same way: the charge noise rho*kT*(C1+C2+dC) is sampled while the reset is on and lands on C1+(1-Av)C2, where C2 is the follower's bootstrapped gate capacitance (Accurate Simulation and Modeling of Reset Noise in 3T CMOS Active Pixels, Section III).
+The noise of the comparator is estimated with the sampled-charge method. Each phase of the auto-zero (az closed, az open with azh closed, compare) gets its own `.noise` run. The charge sampled on the gates when az opens is referred to the column by a transient that places a known charge there and measures the shift of the trip point, which Chold's tracking of the output all but cancels. The output noise frozen on Chold and the compare-phase noise are referred through the column-to-output gain. The preamp's tail bias is held on a capacitor from before auto-zero to the end of the row, so the bias line's noise is the same in the sample and in the comparison. The pixel's reset noise is modelled the same way: the charge noise rho*kT*(C1+C2+dC) is sampled while the reset is on and lands on C1+(1-Av)C2, where C2 is the follower's bootstrapped gate capacitance (Accurate Simulation and Modeling of Reset Noise in 3T CMOS Active Pixels, Section III). Where the reset's pole comes down near the follower's, the column follows part of fd's noise, and that part lands with C1+(1-Av)C2+dC instead.
 
 ```
  vrst  rst                                          ramp
@@ -19,7 +19,7 @@ The noise of the comparator is estimated with the sampled-charge method. Each ph
 
 ## Results
 
-The figures below are read from the sign-off runs of commit 49cf815 (`signoff run signoff/dryreset.toml` and `signoff run signoff/comparator.toml` on eight cores); the two-core CI run of commit 082c600 under CI time printed the same figures, value for value. In every dryreset bench the comparator is simulated from the capacitance extraction of its drawn core, and every other block (pixel, column load, bias, the kit's buffers and nand2) from its schematic with junction areas. The sign-off's own table calls these figures "on the schematic" because some cells have no layout; the From column says what each figure comes from. Where a row runs at several corners the table gives tt, ss and ff.
+The figures below are read from the sign-off runs of commit 49cf815 (`signoff run signoff/dryreset.toml` and `signoff run signoff/comparator.toml` on eight cores); the two-core CI run of commit 082c600 under CI time printed the same figures, value for value. In every dryreset bench the comparator is simulated from the capacitance extraction of its drawn core, and every other block (pixel, column load, bias, the kit's buffers and nand2) from its schematic with junction areas. The sign-off's own table calls these figures "on the schematic" because some cells have no layout; the From column says what each figure comes from. The model row is the exception: its bench changed in commit 2137600, and its figures come from that commit's model run (`make histograms`), on the pixel's schematic. Where a row runs at several corners the table gives tt, ss and ff.
 
 That run printed `SIGNOFF PASS` for the comparator and `SIGNOFF PASS` for dryreset. Every row of the specification is met at every corner on the extracted core; only the stretch goal for the noise is missed at ff, and it gates nothing.
 
@@ -33,7 +33,7 @@ That run printed `SIGNOFF PASS` for the comparator and `SIGNOFF PASS` for dryres
 | Power-down current, ff, 1.98 V, 105 C (`standby`) | at most 200 nA | | | 77.6 nA | extracted core | met |
 | Active power, tt (`power`) | at most 100 uW | 87.2 uW | | | extracted core | met |
 | Column swing, ss, 1.62 V, -40 C (`column_swing`) | at least 200 mV | | 264 mV | | schematic (no comparator in the bench) | met |
-| Model reset noise against transistors (`model_reset_noise`) | within 10% | -0.3% | -0.5% | -2.2% | model against the pixel's schematic | met |
+| Model reset noise against transistors (`model_reset_noise`) | within 10% | -1.6% | -5.5% | -3.2% | model against the pixel's schematic, bench of commit 2137600 | met |
 | Double-sampled code error, typical (`function_typical`) | within 1 step | +0.36 to +0.58 steps | | | extracted core | met |
 | Latched edges after their crossings, typical (`edges_typical`) | -10 to 40 ns | 20.5 to 34.0 ns | | | extracted core | met |
 | Double-sampled code error, every corner (`function`) | within 1 step | +0.36 to +0.58 | -0.34 to +0.74 | -0.99 to -0.99 | extracted core | met, little margin at ff |
@@ -47,7 +47,7 @@ The project's own rows from the design review are met in the same run: the syste
 
 The offset at ff was met by the levers that a split of its sigma pointed to: the latch's cross-coupled devices, which carried most of it on the extracted core, and eight input units a side for the column divider. Taking Cout off out bought back the delay, and the delay margin bought a tail of ten units instead of fourteen, which brought the power from 97.4 to 87.2 uW. The shares, the ten recorded attempts and the power breakdown by net are in doc/failures/offset-mismatch-ff.md and doc/failures/active-power-extracted.md. The larger input capacitors then kicked the column at wake-up, and az now closes as the discharge starts (doc/failures/wakeup-column-kick.md).
 
-Four planted faults are rerun by the sign-off in a copy of the project, and each must fail its check: a disconnected bias start-up device (`bias_startup`), a sequencer that moves latch_en on the rising clock edge (`sequencer_bench`), a pixel follower drawn 0.8 um wide instead of 8 um (`column_swing`), which also moves the model's C2 from 5.1 to 0.5 fF, and, in the comparator's configuration, a pair finger whose gate the layout script straps to gramp (caught by LVS). All four were caught. The runs at the crossings of the specification's ranges are in doc/corner_crossings.md, every bench rerun on the extracted core of commit 49cf815. Four cases miss there and stay on the pending list with their figures: at ss, 1.62 V, 105 C the reset-noise model reads +22.1% against the transistors (`model_crossing_ss_hot`) and the latest latched edge of the conversion falls 40.05 ns after its crossing against the typical row's 40 ns (`crossing_edges_ss_hot`); at ff, 1.98 V, 105 C with high passives the active power reads 109.7 uW against the typical row's 100 uW (`crossing_power_ff_passive_high`) and the column stands 1.66 mV from its level when az opens, against 1 mV (`crossing_wakeup_column_ff_passive_high`). The specification holds the latched edges and the power at tt only, where both are met. The model's double-sampled histograms (`make histograms`, 10^6 conversions a corner) are in doc/cds_histograms.md.
+Four planted faults are rerun by the sign-off in a copy of the project, and each must fail its check: a disconnected bias start-up device (`bias_startup`), a sequencer that moves latch_en on the rising clock edge (`sequencer_bench`), a pixel follower drawn 0.8 um wide instead of 8 um (`column_swing`), which also moves the model's C2 from 5.1 to 0.5 fF, and, in the comparator's configuration, a pair finger whose gate the layout script straps to gramp (caught by LVS). All four were caught. The runs at the crossings of the specification's ranges are in doc/corner_crossings.md, every bench rerun on the extracted core of commit 49cf815 and the model's again with the bench of commit 2137600. Three cases miss there and stay on the pending list with their figures: at ss, 1.62 V, 105 C the latest latched edge of the conversion falls 40.05 ns after its crossing against the typical row's 40 ns (`crossing_edges_ss_hot`); at ff, 1.98 V, 105 C with high passives the active power reads 109.7 uW against the typical row's 100 uW (`crossing_power_ff_passive_high`) and the column stands 1.66 mV from its level when az opens, against 1 mV (`crossing_wakeup_column_ff_passive_high`). The specification holds the latched edges and the power at tt only, where both are met. The reset-noise model also ran at all twelve crossings of process, supply (1.62, 1.98 V) and temperature (-40, 105 C) with `make crossings-model`, and reads -5.5% to -1.2% against the transistors. Before the release transient of its bench was mended, three of the twelve read +18% to +22% (doc/failures/model-release-step.md). The model's double-sampled histograms (`make histograms`, 10^6 conversions a corner) are in doc/cds_histograms.md.
 
 ![Two rows at typical](doc/conversion_tt.png)
 
@@ -87,6 +87,10 @@ This installs the Python packages, builds the sequencer and passes the tests (th
     make test
 
 `make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean build, as CI does. After a sign-off run, `make histograms` runs the model's double-sampled histograms at every corner with that run's comparator figures and rewrites doc/cds_histograms.md and its plot.
+
+Two longer runs of the reset-noise model stay outside CI, and their results are in doc/corner_crossings.md:
+- `make crossings-model` runs the model bench at the twelve crossings of process, supply and temperature, in build/crossings/model (about 5 CPU-minutes).
+- `make release-noise-check` then releases 200 copies of the pixel on transient noise at five of those crossings, to check the bench's release transient (66 CPU-minutes, 17 minutes with four seeds at once).
 
 ## Layout of the project
 

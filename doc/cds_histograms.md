@@ -6,17 +6,17 @@ Each corner converts 100 mV of signal 1000000 times with a fixed seed, at 0.1 mV
 
 | Corner | Double-sampled conversions | Signal (steps) | Mean (steps) | Sigma (steps) | Expected sigma (steps) |
 |---|---|---|---|---|---|
-| tt | 1000000 | 100 | 100.001 | 1.214 | 1.215 |
-| ss | 1000000 | 100 | 100.000 | 0.843 | 0.845 |
-| ff | 1000000 | 100 | 99.996 | 1.417 | 1.416 |
+| tt | 1000000 | 100 | 100.001 | 1.212 | 1.213 |
+| ss | 1000000 | 100 | 100.000 | 0.863 | 0.864 |
+| ff | 1000000 | 100 | 99.996 | 1.418 | 1.417 |
 
 ## Inputs
 
 | Corner | Reset noise on fd (uV) | Av | Reset noise at the column (uV) | Comparator noise (uV) | Offset (mV) | Delay (ns) |
 |---|---|---|---|---|---|---|
-| tt | 894.6 | 0.864 | 773.3 | 238.7 | 1.192 | 29.44 |
-| ss | 557.2 | 0.864 | 481.3 | 204.3 | 1.168 | 35.29 |
-| ff | 1074.3 | 0.844 | 906.5 | 312.7 | -2.219 | 21.57 |
+| tt | 892.7 | 0.864 | 771.7 | 238.7 | 1.192 | 29.44 |
+| ss | 576.6 | 0.864 | 498.0 | 204.3 | 1.168 | 35.29 |
+| ff | 1075.2 | 0.844 | 907.3 | 312.7 | -2.219 | 21.57 |
 
 The runs behind each input are given by the where and netlist columns of their values. The sign-off's netlist column reads schematic for a run in which any cell has no layout; in the noise, offset and delay runs of a configuration whose comparator has a layout, the comparator is simulated from its extraction and the other blocks from their schematics.
 

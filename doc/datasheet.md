@@ -92,7 +92,7 @@ Each cell gives the worst corner, with the others in brackets where the row runs
 | Double-sampled code error | every corner | -0.99 to +0.74 steps | -1.00 to +0.68 steps | 1 step |
 | Column swing | ss | 264 mV | | 200 mV |
 | Bias start-up | worst of three runs, ss | 477 ns | | 1000 ns |
-| Pixel reset-noise model against transistors | worst corner ff | -2.2% (-0.3% tt, -0.5% ss) | | 10% |
+| Pixel reset-noise model against transistors | worst corner ss, model bench of commit 2137600 | -5.5% (-1.6% tt, -3.2% ff) | | 10% |
 
 The offset at ff is met on the extracted core. A split of its sigma put nearly all of it in the latch, whose own mismatch is referred to the column through the preamp's gain and the column divider, and on the extracted core most of the latch's part in its cross-coupled devices; the note doc/failures/offset-mismatch-ff.md gives the shares and the ten recorded attempts. The column divider is 0.75 at ff with eight input units a side, and the gain from the gates to out at ff is 21.0 (the noise bench's column-to-output gain, 15.7, over the divider).
 
@@ -100,7 +100,9 @@ The active power reads 19 uW higher on the extracted core than on the schematic.
 
 The noise is the sum of three terms. The charge sampled on the gates when az opens is stored at the output by Chold while it tracks out, so a transient in the noise bench that places a known charge on gcol after az opens moves the trip point by only 3% to 14% of the gate step, and that measured factor refers the az term (8 to 33 uV on the extracted core). The azh term (120 to 188 uV) is the noise that Chold freezes on ref, the preamp's output noise with the azh switch's own, and the compare term (164 to 247 uV) is the preamp's noise while it compares, each divided by the column-to-output gain. The stretch goal of 300 uV is missed at ff: eight input units cut the noise there from 315 to 258 uV, and taking Cout off out, which the delay needed, let the azh and compare terms rise again to 313 uV.
 
-The pixel reset-noise model takes the capacitance on which the reset's noise charge sits from C(f) at the reset's own pole frequency, so it follows the soft reset at ss, where the reset switch is in weak inversion with a time constant of about 1.3 us. At the crossing of ss and 1.62 V with 105 C, where the reset's pole lies next to the follower's, it reads 22% high (doc/corner_crossings.md).
+The pixel reset-noise model takes fd's reset-on noise on C(f) at the reset's own pole frequency and splits it at the follower's pole. The share f_f / (f_r + f_f) that the column follows lands on fd with (C1 + (1 - Av) C2 + dC) / (C1 + (1 - Av) C2), the rest with (C1 + C2 + dC) / (C1 + (1 - Av) C2). At tt and ff the reset is hard (pole at 430 MHz and 2.3 GHz against the follower's 3.1 and 3.4 MHz), and this is the specification's formula. At ss the reset switch is in weak inversion (pole at 0.18 MHz), and the column follows nearly all of the noise.
+
+The transistor estimate is fd's reset-on `.noise` times the gain that the release transient and the column's share of the reset-on noise give (doc/failures/model-release-step.md). The model is within 10% at all twelve crossings of process, supply and temperature, at -5.5% to -1.2% (`make crossings-model`, doc/corner_crossings.md).
 
 ![Two rows at typical](conversion_tt.png)
 
@@ -108,6 +110,16 @@ The plot is the typical conversion of the sign-off run of commit 49cf815, drawn 
 
 ## Double-sampled histograms
 
-`make histograms` runs the model for 10^6 double-sampled conversions at each corner, with the pixel's figures from the model bench and the comparator's noise, offset and delay from the sign-off run of commit 49cf815, on the extracted core. The code's sigma for a 100 mV signal is 1.21 steps at tt, 0.84 at ss and 1.42 at ff, within 1% of what the inputs predict. doc/cds_histograms.md gives the inputs, the runs they came from and what the model leaves out.
+`make histograms` runs the model for 10^6 double-sampled conversions at each corner:
+- the pixel's figures come from the model bench of commit 2137600, on the pixel's schematic;
+- the comparator's noise, offset and delay come from the sign-off run of commit 49cf815, on the extracted core.
+
+| Corner | Reset noise at the column (uV) | Comparator noise (uV) | CDS sigma (steps of 1 mV) | Expected sigma (steps) |
+|---|---|---|---|---|
+| tt | 771.7 | 238.7 | 1.212 | 1.213 |
+| ss | 498.0 | 204.3 | 0.863 | 0.864 |
+| ff | 907.3 | 312.7 | 1.418 | 1.417 |
+
+For a 100 mV signal, the code's sigma is within 1% of what the inputs predict. The expected sigma is that of two independent levels, each with its reset noise, its comparator noise and one code's quantization. At ss the model's reset noise rose from 557.2 to 576.6 uV on fd with the split at the follower's pole, and the sigma from 0.843 to 0.863 steps. doc/cds_histograms.md gives the inputs, the runs they came from and what the model leaves out.
 
 ![CDS codes at each corner](cds_histograms.png)
