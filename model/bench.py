@@ -252,6 +252,9 @@ def run(folder, header, netlist, temperature):
               "SETTLED": f"{RELEASE + SETTLE:.6g}", "STOP": f"{RELEASE + 1.2 * SETTLE:.6g}",
               "TSTEP": f"{min(tau / 10, 1e-9):.6g}", "TMAX": f"{min(tau / 10, 2e-9):.6g}"}
     release = simulate(folder, "model_release", "model_release.sp", {**common, **timing}, RELEASE_NAMES)
+    if not RELEASE < release["t_open"] < RELEASE + 2e-9:
+        raise BenchError(f"the reset gate fell through 90% of vdd at {release['t_open']:g} s, "
+                         f"not within 2 ns of the release at {RELEASE:g} s")
 
     # reset off, fd at its released level
     follower_tokens = {"FOLLOWER": FOLLOWER, "FOLLOWER_START": f"{FOLLOWER_START:g}",
