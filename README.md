@@ -19,7 +19,7 @@ The noise of the comparator is estimated with the sampled-charge method. Each ph
 
 ## Results
 
-The figures below are read from the sign-off runs of commit 49cf815 (`signoff run signoff/dryreset.toml` and `signoff run signoff/comparator.toml` on eight cores); the two-core CI run of commit 082c600 under CI time printed the same figures, value for value. In every dryreset bench the comparator is simulated from the capacitance extraction of its drawn core, and every other block (pixel, column load, bias, the kit's buffers and nand2) from its schematic with junction areas. The sign-off's own table calls these figures "on the schematic" because some cells have no layout; the From column says what each figure comes from. The model row is the exception: its bench changed in commit 2137600, and its figures come from that commit's model run (`make histograms`), on the pixel's schematic. Where a row runs at several corners the table gives tt, ss and ff.
+The figures below are read from the sign-off runs of commit 49cf815 (`signoff run signoff/dryreset.toml` and `signoff run signoff/comparator.toml` on eight cores); the two-core CI run of commit 082c600 under CI time printed the same figures, value for value. In every dryreset bench the comparator is simulated from the capacitance extraction of its drawn core, and every other block (pixel, column load, bias, the kit's buffers and nand2) from its schematic with junction areas. The sign-off's own table calls these figures "on the schematic" because some cells have no layout; the From column says what each figure comes from. The model row is the exception: its bench changed in commit 2137600, and its figures come from that commit's model run (`make histograms`), on the pixel's schematic. The two-core CI run of commit 52fe416 under CI time printed the same model figures, and every other figure equal, value for value, to those of 49cf815. Where a row runs at several corners the table gives tt, ss and ff.
 
 That run printed `SIGNOFF PASS` for the comparator and `SIGNOFF PASS` for dryreset. Every row of the specification is met at every corner on the extracted core; only the stretch goal for the noise is missed at ff, and it gates nothing.
 
@@ -55,9 +55,9 @@ The plot is the typical conversion of the sign-off run of commit 49cf815, drawn 
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 082c600 with an empty HOME took 25.0 minutes pinned to two cores (`taskset -c 0,1 bash .ci/run`, 49 CPU-minutes of user and system time) on an eight-core machine, and ended green: `SIGNOFF PASS comparator` and `SIGNOFF PASS dryreset`, with every figure equal to those of the eight-core sign-off runs of commit 49cf815 above. That is within the 60 minutes that a two-core run must meet and within the specification's aim of 30 minutes. The previous revision's clean clone of commit 04f406e took 25.2 minutes in the same way.
+`.ci/run` on a clean clone of commit 082c600 with an empty HOME took 25.0 minutes pinned to two cores (`taskset -c 0,1 bash .ci/run`, 49 CPU-minutes of user and system time) on an eight-core machine, and ended green: `SIGNOFF PASS comparator` and `SIGNOFF PASS dryreset`, with every figure equal to those of the eight-core sign-off runs of commit 49cf815 above. That is within the 60 minutes that a two-core run must meet and within the specification's aim of 30 minutes. The previous revision's clean clone of commit 04f406e took 25.2 minutes in the same way. The clean clone of commit 52fe416 took 24.4 minutes in the same way and ended green, with `SIGNOFF PASS comparator` and `SIGNOFF PASS dryreset`. At that commit the model bench measures the release on two more columns and runs two more `.noise` analyses. Its CPU time was not summed; each of the model's three run folders spans about 19 s, first file to last.
 
-The table gives each bench's minutes in that two-core run, summed over its runs from each run folder's first to its last file (one ngspice run a core, so close to CPU time).
+The table gives each bench's minutes in the two-core run of 082c600, summed over its runs from each run folder's first to its last file (one ngspice run a core, so close to CPU time).
 
 | Bench | Runs | Minutes, two-core run | Seconds a run |
 |---|---|---|---|

@@ -24,4 +24,4 @@ At ss the excess factor taken on the smaller capacitance is 0.83, against 1.24 w
 
 ## Crossing at ss and 105 C
 
-At the crossing of the slow process and 1.62 V with 105 C (`signoff sim sizing/crossings.toml model --corner ss --at temp=105`, schematic) the model reads +22.1% (922 uV against 755 uV). The reset's pole is at 9.8 MHz, just above the follower's, so the model takes 12.6 fF, close to C1 + C2 + dC, and implies a redistribution gain of 1.43. The release transient measures 1.17. While the reset switch turns off, its conductance falls through the range where the follower still tracks fd, so the charge is frozen on a capacitance between the two, and the on-state C(f) does not show where. A noise-weighted average of C(f) over the reset-on spectrum gives 1.37, no better. The cause was then found on the other side. The release transient let the column follow its step almost wholly, whereas the column follows only part of the noise. The 1.17 was the figure that was wrong. That fix, and the model's split of the noise at the follower's pole, are in model-release-step.md. The crossing now reads -2.7%.
+At the crossing of the slow process and 1.62 V with 105 C (`signoff sim sizing/crossings.toml model --corner ss --at temp=105`, schematic) the model reads +22.1% (922 uV against 755 uV). The reset's pole is at 9.8 MHz, just above the follower's, so the model takes 12.6 fF, close to C1 + C2 + dC, and implies a redistribution gain of 1.43. The release transient measures 1.17. While the reset switch turns off, its conductance falls through the range where the follower still tracks fd, so the charge is frozen on a capacitance between the two, and the on-state C(f) does not show where. A noise-weighted average of C(f) over the reset-on spectrum gives 1.37, no better. The turn-off explanation did not hold: the cause was on the other side. The release transient let the column follow its step almost wholly, whereas the column follows only part of the noise. The 1.17 was the figure that was wrong. That fix, and the model's split of the noise at the follower's pole, are in model-release-step.md. The crossing now reads -2.7%.
