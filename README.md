@@ -55,7 +55,7 @@ The plot is the typical conversion of the sign-off run of commit 49cf815, drawn 
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 082c600 with an empty HOME took 25.0 minutes pinned to two cores (`taskset -c 0,1 bash .ci/run`, 49 CPU-minutes of user and system time) on an eight-core machine, and ended green: `SIGNOFF PASS comparator` and `SIGNOFF PASS dryreset`, with every figure equal to those of the eight-core sign-off runs of commit 49cf815 above. That is within the 60 minutes that a two-core run must meet and within the specification's aim of 30 minutes. The previous revision's clean clone of commit 04f406e took 25.2 minutes in the same way. The clean clone of commit 52fe416 took 24.4 minutes in the same way and ended green, with `SIGNOFF PASS comparator` and `SIGNOFF PASS dryreset`. At that commit the model bench measures the release on two more columns and runs two more `.noise` analyses. Its CPU time was not summed; each of the model's three run folders spans about 19 s, first file to last.
+`.ci/run` on a clean clone of commit 082c600 with an empty HOME took 25.0 minutes pinned to two cores (`taskset -c 0,1 bash .ci/run`, 49 CPU-minutes of user and system time) on an eight-core machine, and ended green: `SIGNOFF PASS comparator` and `SIGNOFF PASS dryreset`, with every figure equal to those of the eight-core sign-off runs of commit 49cf815 above. That is within the 60 minutes that a two-core run must meet and within the specification's aim of 30 minutes. The previous revision's clean clone of commit 04f406e took 25.2 minutes in the same way. The clean clone of commit 52fe416 took 24.4 minutes in the same way and ended green, with `SIGNOFF PASS comparator` and `SIGNOFF PASS dryreset`. At that commit the model bench measures the release on two more columns and runs two more `.noise` analyses. The run's CPU time was not summed; each of the model's three run folders spans about 19 s, first file to last.
 
 The table gives each bench's minutes in the two-core run of 082c600, summed over its runs from each run folder's first to its last file (one ngspice run a core, so close to CPU time).
 
