@@ -70,11 +70,16 @@ def fill(template, tokens):
 
 
 def simulate(folder, name, template, tokens, names):
-    """Write a deck into the run folder, run ngspice on it and read its figures."""
+    """Write a deck from a template into the run folder, run ngspice on it and read its figures."""
+    return run_deck(folder, name, fill(template, tokens), names)
+
+
+def run_deck(folder, name, text, names):
+    """Write a deck's text into the run folder, run ngspice on it and read its figures."""
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
-        handle.write(fill(template, tokens))
+        handle.write(text)
 
     # run ngspice and keep its log
     print(f"running {name}", file=sys.stderr)

@@ -16,7 +16,6 @@ import argparse
 import concurrent.futures
 import math
 import os
-import subprocess
 import sys
 
 import numpy
@@ -24,7 +23,7 @@ import numpy
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from meas.spice import BenchError, parse_figures, write_spiceinit  # noqa: E402
+from meas.spice import BenchError, parse_figures, run_deck, write_spiceinit  # noqa: E402
 
 # noise source of each copy, in V rms, and the slowest of the follower's time constants
 NOISE = 0.02
@@ -104,17 +103,8 @@ def run_seed(run, out, copies, step, reset_on, seed):
     folder = os.path.abspath(os.path.join(out, f"seed{seed}"))
     os.makedirs(folder, exist_ok=True)
     write_spiceinit(folder)
-    path = os.path.join(folder, "release_noise.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(run, copies, step, reset_on, seed))
-    print(f"running {path}", file=sys.stderr)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "release_noise.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{path}: ngspice exited with {result.returncode}")
     names = [f"{kind}{copy}" for copy in range(copies) for kind in ("before", "column", "after")]
-    values = parse_figures(result.stdout, names + ["t_open"])
+    values = run_deck(folder, "release_noise", deck(run, copies, step, reset_on, seed), names + ["t_open"])
     return ([values[f"before{copy}"] for copy in range(copies)],
             [values[f"after{copy}"] for copy in range(copies)],
             [values[f"column{copy}"] for copy in range(copies)])
