@@ -81,7 +81,7 @@ def follower_pole(frequencies, gains):
     previous = None
     for frequency, gain in zip(frequencies, gains):
         magnitude = abs(gain)
-        if not (math.isfinite(frequency) and frequency > 0 and math.isfinite(magnitude)):
+        if not (math.isfinite(frequency) and frequency > 0 and math.isfinite(magnitude) and magnitude > 0):
             raise ValueError(f"sweep point {frequency} Hz, gain {magnitude} is not usable")
         if previous is not None:
             low_frequency, low = previous

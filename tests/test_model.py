@@ -123,6 +123,10 @@ def test_follower_pole_outside_or_garbled():
         follower_pole([1e4], [AV])
     with pytest.raises(ValueError):
         follower_pole(*follower_sweep(3e6)[:1], [0.0] * 121)
+    frequencies, gains = follower_sweep(3e6)
+    gains[60] = 0.0
+    with pytest.raises(ValueError):
+        follower_pole(frequencies, gains)
 
 
 def test_follower_pole_of_the_hot_slow_run():
