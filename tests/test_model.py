@@ -124,7 +124,7 @@ def test_follower_pole_outside_or_garbled():
     with pytest.raises(ValueError):
         follower_pole(*follower_sweep(3e6)[:1], [0.0] * 121)
     frequencies, gains = follower_sweep(3e6)
-    gains[60] = 0.0
+    gains[20] = 0.0
     with pytest.raises(ValueError):
         follower_pole(frequencies, gains)
 
