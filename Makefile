@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dryreset.toml
 BUILD := build/rtl
 
-.PHONY: all setup rtl layout conversion plots histograms crossings-model release-noise-check sequencer-bench test signoff clean
+.PHONY: all setup rtl pair-parameters FORCE layout conversion plots histograms crossings-model release-noise-check sequencer-bench test signoff clean
 
 all: rtl layout
 
@@ -14,7 +14,17 @@ all: rtl layout
 setup:
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check pytest numpy gdstk
 
-rtl: $(BUILD)/sequencer.vvp $(BUILD)/offset_ramp.vvp
+# Sequencer counts of the pair of columns
+# The pair's discharge brings its column down from vdd. az, azh and ready move
+# with its end, so that the on-time stays that of the single column.
+PAIR_DISCHARGE_CYCLES ?= 14
+PAIR_AZ_OPEN := $(shell expr 80 + $(PAIR_DISCHARGE_CYCLES) + 54)
+PAIR_AZH_OPEN := $(shell expr 80 + $(PAIR_DISCHARGE_CYCLES) + 66)
+PAIR_READY := $(shell expr 80 + $(PAIR_DISCHARGE_CYCLES) + 68)
+PAIR_PARAMETERS := DISCHARGE_CYCLES=$(PAIR_DISCHARGE_CYCLES) AZ_OPEN=$(PAIR_AZ_OPEN) \
+	AZH_OPEN=$(PAIR_AZH_OPEN) READY=$(PAIR_READY)
+
+rtl: $(BUILD)/sequencer.vvp $(BUILD)/sequencer_pair.vvp $(BUILD)/offset_ramp.vvp
 
 # Draw the comparator core
 layout: build/gds/comparator.gds
@@ -26,6 +36,22 @@ build/gds/comparator.gds: layout/comparator.py
 $(BUILD)/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+# Compile the pair's sequencer with its own counts
+# The counts go through a file that changes only with them, so that a count
+# given on the command line rebuilds the image too.
+$(BUILD)/sequencer_pair.parameters: FORCE
+	@mkdir -p $(BUILD)
+	@echo '$(PAIR_PARAMETERS)' | cmp -s - $@ || echo '$(PAIR_PARAMETERS)' > $@
+
+$(BUILD)/sequencer_pair.vvp: rtl/sequencer.sv $(BUILD)/sequencer_pair.parameters
+	$(IVERILOG) -g2012 -Wall $(addprefix -P sequencer.,$(PAIR_PARAMETERS)) -o $@ $<
+
+FORCE:
+
+# Print the pair's counts for the sequencer bench
+pair-parameters:
+	@echo $(PAIR_PARAMETERS)
 
 # Compile the offset bench's ramp control
 $(BUILD)/offset_ramp.vvp: tb/offset_ramp.sv
@@ -84,6 +110,7 @@ release-noise-check: setup
 
 sequencer-bench: rtl
 	$(PYTHON) scripts/sequencer_bench.py --check
+	$(PYTHON) scripts/sequencer_bench.py --check --pair
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests

@@ -18,7 +18,7 @@ vrst rst_n 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 20n 0 20.1n {vdd})
 ven enable 0 pwl(0 0 52n 0 52.1n {vdd} 1652n {vdd} 1652.1n 0 1852n 0 1852.1n {vdd})
 
 * sequencer and its drivers
-xseq clk rst_n enable pd_q settle_q discharge_q az_q azh_q latch_en_q ready_q sequencer_cosim
+xseq clk rst_n enable 0 0 pd_q settle_q discharge_q colhigh_unused az_q azh_q latch_en_q ready_q sequencer_cosim
 xpd pd_q 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 xsettle settle_q 0 0 vdd vdd settle sky130_fd_sc_hd__buf_2
 xdischarge discharge_q 0 0 vdd vdd discharge sky130_fd_sc_hd__buf_2

@@ -18,7 +18,7 @@ vrstn rstn 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 20n 0 20.1n {vdd})
 
 * sequencer
 .include "$ROOT/benches/sequencer_cosim.inc"
-xsequencer clk rstn enable pd settle discharge az azh latch_en ready sequencer_cosim
+xsequencer clk rstn enable 0 0 pd settle discharge colhigh_unused az azh latch_en ready sequencer_cosim
 
 * macro
 xdut vrst rst sel fd ramp clk pd settle discharge az azh latch_en qout vdd 0 dryreset
