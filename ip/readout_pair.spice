@@ -7,8 +7,8 @@
 xload_a col_a vbn vbc discharge colhighb vdd vss column_load
 xload_b col_b vbn vbc discharge colhighb vdd vss column_load
 
-* bias, shared
-xbias pd vbn vbc vbp vdd vss bias
+* bias, shared, at twice the single column's core current
+xbias pd vbn vbc vbp vdd vss bias_pair
 
 * comparator cores
 xcomparator_a col_a ramp az azh clkb pd settle q_a vbp vdd vss comparator

@@ -1,0 +1,119 @@
+"""Codes, checks and power of the pair's conversion in switched mode"""
+
+import numpy
+
+from meas.conversion import convert, windows
+from meas.waves import MeasureError, crossings, first_crossing, main, read_table, value_at
+
+VECTORS = ["clk", "count", "ramp", "col_a", "col_b", "q_a", "q_b", "ready", "az", "azh", "clkb", "pd",
+           "colhigh", "rst", "sample", "supply_power"]
+COLUMNS = ("a", "b")
+
+# the zero is read over the clock period that ends this long before azh opens
+ZERO_LEAD = 1e-9
+
+
+def frozen_zero(time, value, azh_open, period):
+    """Mean of a level over the clock period before azh freezes the comparator's zero."""
+    start, end = azh_open - ZERO_LEAD - period, azh_open - ZERO_LEAD
+    if start < time[0]:
+        raise MeasureError(f"azh opens at {azh_open:g} s, before a whole period of record")
+    grid = numpy.linspace(start, end, 201)
+    return float(numpy.mean(numpy.interp(grid, time, value)))
+
+
+def reset_in_colhigh(time, colhigh, rst, threshold):
+    """Number of colhigh windows during which the pixel reset is high."""
+    rises = crossings(time, colhigh, threshold, 1)
+    falls = crossings(time, colhigh, threshold, -1)
+    overlaps = 0
+    for rise in rises:
+        later = falls[falls > rise]
+        end = float(later[0]) if len(later) else time[-1]
+        inside = (time >= rise) & (time <= end)
+        if numpy.any(rst[inside] > threshold):
+            overlaps += 1
+    return len(rises), overlaps
+
+
+def measure_table(table):
+    time = table["time"]
+    threshold = 0.5 * float(numpy.max(table["clk"]))
+    clock_edges = crossings(time, table["clk"], threshold, 1)
+    if len(clock_edges) < 3:
+        raise MeasureError("fewer than three clock edges")
+    period = float(numpy.median(numpy.diff(clock_edges)))
+
+    ramps = windows(time, table["count"], threshold)
+    if len(ramps) != 2:
+        raise MeasureError(f"{len(ramps)} ramp windows, two expected")
+    (signal_start, signal_end), (reset_start, reset_end) = ramps
+
+    # the row's zero is frozen at the last azh opening before the first ramp
+    opens = crossings(time, table["azh"], threshold, -1)
+    opens = opens[opens < signal_start]
+    if not len(opens):
+        raise MeasureError("azh never opens before the first ramp")
+    azh_open = float(opens[-1])
+
+    # each ramp follows its own ready edge
+    readies = crossings(time, table["ready"], threshold, 1)
+    first_ready = readies[(readies > azh_open) & (readies < signal_start)]
+    second_ready = readies[(readies > signal_end) & (readies < reset_start)]
+    if len(first_ready) != 1 or len(second_ready) != 1:
+        raise MeasureError("each ramp must follow exactly one ready edge")
+    samples = crossings(time, table["sample"], threshold, 1)
+    if not len(samples[(samples > signal_end) & (samples < second_ready[0])]):
+        raise MeasureError("no sample request between the ramps")
+
+    figures = []
+    for column in COLUMNS:
+        level = table[f"col_{column}"]
+        ramp_zero = frozen_zero(time, table["ramp"], azh_open, period)
+        column_zero = frozen_zero(time, level, azh_open, period)
+        difference = (table["ramp"] - ramp_zero) - (level - column_zero)
+        view = {"time": time, "q": table[f"q_{column}"]}
+        edges = []
+        for start, end in ramps:
+            code, rise = convert(view, start, end, clock_edges, threshold)
+            inside = (time > start) & (time < end)
+            cross = first_crossing(time[inside], difference[inside], 0.0, 1)
+            span = (time > start + 2 * period) & (time < cross)
+            if numpy.count_nonzero(span) < 3:
+                raise MeasureError(f"ramp window at {start:g} s crosses column {column} before it has a slope")
+            slope = numpy.polyfit(time[span], table["ramp"][span], 1)[0]
+            if slope <= 0:
+                raise MeasureError(f"ramp window at {start:g} s does not rise")
+            edges.append({"code": code, "rise": rise, "cross": cross,
+                          "column": value_at(time, level, cross), "step": slope * period})
+        signal, reset = edges
+        column_steps = (reset["column"] - signal["column"]) / signal["step"]
+        figures += [("code_signal", signal["code"]), ("code_reset", reset["code"]),
+                    ("column_steps", column_steps),
+                    ("pair_cds_error_steps", reset["code"] - signal["code"] - column_steps)]
+        figures += [("lag_ns", (edge["rise"] - edge["cross"]) * 1e9) for edge in edges]
+        figures.append(("q_at_ready", int(value_at(time, table[f"q_{column}"], first_ready[0]) > threshold)))
+
+    # pixel reset ended before every off phase
+    windows_high, overlaps = reset_in_colhigh(time, table["colhigh"], table["rst"], threshold)
+    if windows_high < 2:
+        raise MeasureError(f"{windows_high} colhigh windows, the switched row has two")
+    figures += [("colhigh_windows", windows_high), ("rst_high_in_colhigh", overlaps)]
+
+    # power over the switched row, pd release to the end of the second ramp
+    releases = crossings(time, table["pd"], threshold, -1)
+    releases = releases[releases < azh_open]
+    if not len(releases):
+        raise MeasureError("pd is never released before the row")
+    span = (time >= releases[-1]) & (time <= reset_end)
+    energy = numpy.trapezoid(table["supply_power"][span], time[span])
+    figures.append(("pair_power_uw", energy / (time[span][-1] - time[span][0]) * 1e6))
+    return figures
+
+
+def measure(folder):
+    return measure_table(read_table(f"{folder}/pair_conversion.txt", VECTORS))
+
+
+if __name__ == "__main__":
+    main(measure)
