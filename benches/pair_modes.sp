@@ -36,6 +36,7 @@ iphoto_pa fd_pa 0 pwl(0 0 {release0+10n} 0 {release0+10.1n} {iph} {release0+310n
 .tran 1n {ready2+20n} 0 2n
 .save v(vdd) v(xswitched.col_a) v(xswitched.col_b) v(xplain.col_a) v(xplain.col_b) v(xdark.col_b)
 + v(xswitched.xreadout.xcomparator_a.gcol) v(xswitched.xreadout.xcomparator_b.gcol)
++ v(xplain.xreadout.xcomparator_a.gcol) v(xplain.xreadout.xcomparator_b.gcol)
 
 .control
 optran 1 1 1 0 10u 0
@@ -62,6 +63,20 @@ let agreement_a = 1e3*((switched_a2 - switched_a1) - (plain_a2 - plain_a1))
 let agreement_b = 1e3*((switched_b2 - switched_b1) - (plain_b2 - plain_b1))
 echo "switched_agreement_steps = $&agreement_a"
 echo "switched_agreement_steps = $&agreement_b"
+
+* gates at the two instants, switched minus plain
+meas tran gate_sa1 find v(xswitched.xreadout.xcomparator_a.gcol) at=$&first
+meas tran gate_sa2 find v(xswitched.xreadout.xcomparator_a.gcol) at=$&second
+meas tran gate_pa1 find v(xplain.xreadout.xcomparator_a.gcol) at=$&first
+meas tran gate_pa2 find v(xplain.xreadout.xcomparator_a.gcol) at=$&second
+meas tran gate_sb1 find v(xswitched.xreadout.xcomparator_b.gcol) at=$&first
+meas tran gate_sb2 find v(xswitched.xreadout.xcomparator_b.gcol) at=$&second
+meas tran gate_pb1 find v(xplain.xreadout.xcomparator_b.gcol) at=$&first
+meas tran gate_pb2 find v(xplain.xreadout.xcomparator_b.gcol) at=$&second
+let gate_agreement_a = 1e3*((gate_sa2 - gate_sa1) - (gate_pa2 - gate_pa1))
+let gate_agreement_b = 1e3*((gate_sb2 - gate_sb1) - (gate_pb2 - gate_pb1))
+echo "gate_agreement_mv = $&gate_agreement_a"
+echo "gate_agreement_mv = $&gate_agreement_b"
 
 * column b's difference with column a bright against column a dark
 let crosstalk = 1e6*((switched_b2 - switched_b1) - (dark_b2 - dark_b1))

@@ -1,0 +1,6 @@
+* Pair bias start-up
+.subckt bias_under_test pd vbn vbc vbp vdd vss
+xbias pd vbn vbc vbp vdd vss bias_pair
+.ends bias_under_test
+
+.include "$ROOT/benches/startup_runs.inc"
