@@ -409,12 +409,13 @@ def latch(sheet, y):
 # met3 wires between regions, mirrored about the axis where the nets pair up
 OUT_X = 12.8          # out on the left, mirror and ref on the right
 GATE_X = 18.8         # gcol left, gramp right, straight down from the capacitor array
-AZ_X = 20.0           # both sides, the switch lines kept outside every sensitive net
-AZH_X = 20.8
-AZHB_X = 21.6
+SHIELD_X = 20.0       # vdd, between vhold's link across the latch and az
+AZ_X = 20.8           # both sides, the switch lines kept outside every sensitive net
+AZH_X = 21.6
+AZHB_X = 22.4
 TAIL_X = -22.2
-VDD_X = 22.4          # between the switch lines and the held tail bias
-VHOLD_X = 23.2
+VDD_X = 23.2          # between the switch lines and the held tail bias
+VHOLD_X = 24.0
 VSS_X = -23.8
 
 # rows of the input capacitor array, each with two Ccol and two Cramp units
@@ -601,7 +602,8 @@ def draw():
     pairs = [("drainp", "drainn"), ("lose", "decide"), ("loseb", "decideb"), ("reset", "set")]
     joined = ["pdb", "settleb", "settle", "vbp", "pd", "q", "qb"]
     azhb = max(x for net, x, _ in n_row.stubs if net == "azhb")
-    fixed = [0.0, hold, azhb, azhb + 0.75, -OUT_X, OUT_X, VHOLD_X, AZH_X, AZHB_X, VDD_X, VSS_X, -AZ_X, AZ_X]
+    fixed = [0.0, hold, azhb, azhb + 0.75, -OUT_X, OUT_X, SHIELD_X, VHOLD_X, AZH_X, AZHB_X, VDD_X, VSS_X,
+             -AZ_X, AZ_X]
     links = links_for(joined, [n_row, p_row], pairs=pairs, avoid=fixed)
     links["azhb"] = azhb
     links["azh"] = snap(azhb + 0.75)
@@ -611,7 +613,7 @@ def draw():
                   "out": -OUT_X, "ref": OUT_X}
     p_links = {net: [x] for net, x in links.items()}
     n_links = {net: [x] for net, x in links.items()}
-    for net in ("vhold", "azh", "azhb"):
+    for net in ("azh", "azhb"):
         p_links[net].append(long_wires[net])
         n_links[net].append(long_wires[net])
     p_links["vdd"] = [VDD_X]
@@ -619,26 +621,62 @@ def draw():
     p_links["ref"] = [OUT_X]
     n_links["vss"] = [VSS_X]
     n_links["az"] = [-AZ_X, AZ_X]
+
+    # vhold's contacts go straight up to met2 and its link, so that no vhold stub
+    # runs beside the gate lines of its own switches (settle, settleb, pdb).
+    del n_links["vhold"]
+    feet = {}
+    for row in (n_row, p_row):
+        for stub in [stub for stub in row.stubs if stub[0] == "vhold"]:
+            row.stubs.remove(stub)
+            feet.setdefault(row, []).append((stub[1], snap(row.y + row.flip * stub[2])))
     # The latch's own nets take the tracks nearest the rows, to keep their
     # switched capacitance low. lose and decide lie between empty tracks, so that
     # neither clkb nor q couples more into one than into the other. vhold lies
-    # next to the rail, away from every switch line, and out and ref on top,
-    # where nothing crosses them.
+    # next to the vdd rail, and out and ref on top, where nothing crosses them.
     p_order = ["vdd", "vhold source", "clkb", "drainp drainn", "loseb decideb", "reset set",
                "space", "lose", "space", "decide", "space", "q", "qb", "clearmid setmid", "resmid",
                "pdb", "pd", "settleb", "settle", "vbp", "azhb", "azh", "out ref"]
-    n_order = ["vss", "clkb", "vhold drainp drainn", "reset set", "loseb decideb", "space", "decide", "space",
+    n_order = ["vss", "clkb", "drainp drainn", "reset set", "loseb decideb", "space", "decide", "space",
                "lose", "space", "q", "qb", "pdb", "settleb", "settle", "vbp", "azhb", "azh", "pd", "az"]
     p_tracks = p_row.route(p_order, p_links)
     n_tracks = n_row.route(n_order, n_links)
     s = sheet.at(0, 0)
+
+    # lift vhold's contacts onto its link
+    for x, y in feet[n_row] + feet[p_row]:
+        s.via1(x, y)
+    n_foot = feet[n_row][0][1]
+    p_foot = feet[p_row][0][1]
+    n_tracks["vhold"] = n_foot
+    s.via2(hold, n_foot)
+    s.hwire("met2", p_foot, min(x for x, _ in feet[p_row]), hold, TRACK)
+    s.via2(hold, p_foot)
+
+    # links across the latch
     for net, x in links.items():
         s.vwire("met3", x, p_tracks[net], n_tracks[net])
-    for net in ("vhold", "azh", "azhb"):
+    for net in ("azh", "azhb"):
         s.vwire("met3", long_wires[net], n_tracks[net], p_tracks[net])
     for net in ("az",):
         for x in (-AZ_X, AZ_X):
             s.via2(x, n_tracks[net])
+
+    # vhold out under the switch lines to its long wire
+    # vhold floats while the row is converted, so every edge coupled into it stays.
+    # It leaves the latch in met1 under a vdd plate in met2, which screens it from
+    # the az, azh and azhb wires above, and a vdd wire in met3 screens its link
+    # across the latch from az.
+    drop = snap(SHIELD_X - 0.55)
+    held = p_tracks["vhold"]
+    s.hwire("met2", held, hold, drop + 0.16, TRACK)
+    s.via1(drop, held)
+    s.hwire("met1", held, drop, VHOLD_X, 0.29)
+    s.via1(VHOLD_X, held)
+    s.via2(VHOLD_X, held)
+    s.rect("met2", drop + 0.3, p_tracks["vdd"] - 0.15, VHOLD_X - 0.325, held + 0.45)
+    s.vwire("met3", SHIELD_X, n_foot, held + 0.3)
+    s.via2(SHIELD_X, p_tracks["vdd"])
     y = p_row.channel_top
 
     # Chold

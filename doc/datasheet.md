@@ -43,7 +43,7 @@ When enable falls, the sequencer drops latch_en and ready and asserts pd. In pow
 
 The comparator core (preamp, auto-zero switches and capacitors, tail-bias hold, latch and SR output) is drawn by `layout/comparator.py` with gdstk (`make layout` writes build/gds/comparator.gds, which is not committed). Its own sign-off configuration, `signoff/comparator.toml`, runs Magic's and KLayout's DRC, netgen's LVS against ip/comparator.spice and a capacitance-only extraction. Every bench of `signoff/dryreset.toml` simulates the comparator from that extraction.
 
-The core measures 65.7 by 143.0 um, 9393 um2 (bounding box of the top cell, as the sign-off's `area_um2` figure reads it). From the bottom up it holds the latch's nfet and pfet rows with their switch-line channel, the two Chold units on one vss plate, the azh switch and its dummy, the mirror with the two az switches mirrored at its ends, the input pair as two rows of eight 4.5/1.2 um fingers each in ABBA over BAAB order with end dummies in a well tied to the tail, the tail row of ten units with dummies, and the Ccol and Cramp units as a checkerboard of four by four inside a ring of dummy units. Cbias stands at the right beside the pair. gcol and gramp, and out and ref, run as mirrored wires on either side of the axis, and vdd wires shield vhold and the tail from the switch lines.
+The core measures 66.5 by 143.0 um, 9507 um2 (bounding box of the top cell, as the sign-off's `area_um2` figure reads it). From the bottom up it holds the latch's nfet and pfet rows with their switch-line channel, the two Chold units on one vss plate, the azh switch and its dummy, the mirror with the two az switches mirrored at its ends, the input pair as two rows of eight 4.5/1.2 um fingers each in ABBA over BAAB order with end dummies in a well tied to the tail, the tail row of ten units with dummies, and the Ccol and Cramp units as a checkerboard of four by four inside a ring of dummy units. Cbias stands at the right beside the pair. gcol and gramp, and out and ref, run as mirrored wires on either side of the axis, and vdd wires and a vdd plate in met2 shield vhold and the tail from the switch lines.
 
 Each column's Cramp of 826 fF loads the ramp line in series with the gramp node. While az is closed, gramp sits on the mirror's diode and the ramp sees the whole 826 fF. While the comparator compares, the noise bench reads the ramp divider as 0.93 to 0.94 on the extracted core (sign-off run of commit 49cf815), so gramp carries about 55 to 60 fF of its own and the ramp sees about 55 fF. An array of N columns loads the ramp generator with N times that: up to 0.85 nF for 1024 columns while they zero, about 56 pF while they compare. The column line carries Ccol in the same way.
 
@@ -51,10 +51,10 @@ Each column's Cramp of 826 fF loads the ramp line in series with the gramp node.
 |---|---|---|---|
 | col | met2 | (-18.8, 136.25) | top |
 | ramp | met2 | (18.8, 136.25) | top |
-| vdd | met2 | (22.4, 13.27) | right rail |
+| vdd | met2 | (23.2, 13.27) | right rail |
 | vss | met2 | (-23.8, 5.03) | left rail |
-| az | met2 | (-20.0, -6.37) | bottom |
-| azh | met2 | (20.8, -5.17) | bottom |
+| az | met2 | (-20.8, -6.37) | bottom |
+| azh | met2 | (21.6, -5.17) | bottom |
 | pd | met2 | (-12.04, -5.77) | bottom |
 | settle | met2 | (15.61, -3.37) | bottom |
 | vbp | met2 | (18.07, -3.97) | bottom |
