@@ -1,15 +1,22 @@
 dryreset power-down current with the clock running
 .include "$ROOT/ip/dryreset.spice"
 
-* Enable stays low, so the sequencer holds the macro in power-down while
-* the 100 MHz clock keeps toggling the latch clock gate.
+* A short row leaves the macro as a row ends, with the pixel reset, select on
+* and the column at the pixel's loaded level. Enable then falls, the sequencer
+* asserts pd and the 100 MHz clock keeps toggling the latch clock gate. With
+* the sink off the follower lifts the column for tens of microseconds, and that
+* current is part of every power-down between rows. The same row with the pixel
+* at the bottom of the swing reads 254 nA against 296 nA at its reset level
+* (this bench at ff, extracted core).
 .include "$ROOT/benches/macro_bench.inc"
 
-* pixel idle, photocurrent excluded
-vrstsrc rstsrc 0 0
+* pixel reset, then in the dark, photocurrent excluded
+vrstsrc rstsrc 0 pwl(0 0 50n 0 50.1n {vdd} 0.5u {vdd} 0.5001u 0)
 xrst rstsrc 0 0 vbench vbench rst sky130_fd_sc_hd__buf_2
 vrampsrc rampsrc 0 0.6
-venable enable 0 0
+
+* a row from 0.1 to 0.85 us, ended before the discharge pulse
+venable enable 0 pwl(0 0 0.1u 0 0.1001u {vdd} 0.85u {vdd} 0.8501u 0)
 
 * supply charge meter
 * The vdd current is integrated on 1 F by the simulator's own integration rule,
