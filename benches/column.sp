@@ -16,7 +16,7 @@ xbufsel selin 0 0 bench bench sel sky130_fd_sc_hd__buf_2
 
 * column with its photodiode pixel, for the reset release
 xbias off vbn vbc vbp vdd 0 bias
-xload col vbn vbc off vdd vdd 0 column_load
+xload col vbn vbc off 0 vdd vdd 0 column_load
 xpixel vrst rst fd sel col vdd 0 pixel3t
 xdiode 0 fd sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
 iphoto fd 0 1f
@@ -28,7 +28,7 @@ vfd drive 0 1.0
 rfd drive fdswept 1k
 xbiasswept off vbns vbcs vbps vdd 0 bias
 vsink colswept loadswept 0
-xloadswept loadswept vbns vbcs off vdd vdd 0 column_load
+xloadswept loadswept vbns vbcs off 0 vdd vdd 0 column_load
 xpixelswept vrst off fdswept sel colswept vdd 0 pixel3t
 ccolswept colswept 0 2p
 xinputswept colswept 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14

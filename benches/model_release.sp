@@ -28,7 +28,7 @@ xbias low vbn vbc vbp vdd 0 bias
 * reference column
 rreset reset_source vrst 50
 xrstbuf rst_source 0 0 bench bench rst sky130_fd_sc_hd__buf_2
-xload col vbn vbc low vdd vdd 0 column_load
+xload col vbn vbc low 0 vdd vdd 0 column_load
 xpixel vrst rst fd sel col vdd 0 pixel3t
 xphoto 0 fd sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
 ccol col 0 2p
@@ -36,7 +36,7 @@ ccol col 0 2p
 * held column, fd and the column settled a step up
 rresetheld held_source vrst_held 50
 xrstbufheld rst_source 0 0 bench bench rst_held sky130_fd_sc_hd__buf_2
-xloadheld col_held vbn vbc low vdd vdd 0 column_load
+xloadheld col_held vbn vbc low 0 vdd vdd 0 column_load
 xpixelheld vrst_held rst_held fd_held sel col_held vdd 0 pixel3t
 xphotoheld 0 fd_held sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
 ccolheld col_held 0 2p
@@ -44,7 +44,7 @@ ccolheld col_held 0 2p
 * kicked column
 rresetkick reset_source vrst_kick 50
 xrstbufkick rst_source 0 0 bench bench rst_kick sky130_fd_sc_hd__buf_2
-xloadkick col_kick vbn vbc low vdd vdd 0 column_load
+xloadkick col_kick vbn vbc low 0 vdd vdd 0 column_load
 xpixelkick vrst_kick rst_kick fd_kick sel col_kick vdd 0 pixel3t
 xphotokick 0 fd_kick sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
 ccolkick col_kick kick 2p

@@ -19,7 +19,7 @@ xlowbuf low_source 0 0 bench bench low sky130_fd_sc_hd__buf_2
 
 * pixel on its column
 xbias low vbn vbc vbp vdd 0 bias
-xload col vbn vbc low vdd vdd 0 column_load
+xload col vbn vbc low 0 vdd vdd 0 column_load
 xpixel vrst rst fd sel col vdd 0 pixel3t
 xphoto 0 fd sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
 ccol col 0 2p

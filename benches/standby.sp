@@ -4,10 +4,11 @@ dryreset power-down current with the clock running
 * A short row leaves the macro as a row ends, with the pixel reset, select on
 * and the column at the pixel's loaded level. Enable then falls, the sequencer
 * asserts pd and the 100 MHz clock keeps toggling the latch clock gate. With
-* the sink off the follower lifts the column for tens of microseconds, and that
-* current is part of every power-down between rows. The same row with the pixel
-* at the bottom of the swing reads 254 nA against 296 nA at its reset level
-* (this bench at ff, extracted core).
+* the sink off the follower lifts the column for tens of microseconds, so the
+* current is averaged over the second microsecond of power-down, as for a row
+* that has been powered down for 1 us. Over the first microsecond it reads
+* 296 nA, and the same row with the pixel at the bottom of the swing reads
+* 254 nA there (this bench at ff, extracted core).
 .include "$ROOT/benches/macro_bench.inc"
 
 * pixel reset, then in the dark, photocurrent excluded
@@ -29,7 +30,7 @@ csupply supply_charge 0 1
 
 * The clock edges are breakpoints and set the step, so a larger limit only
 * lets the step grow between them.
-.tran 5n 2.005u
+.tran 5n 2.855u
 .save v(supply_charge)
 
 .control
@@ -40,9 +41,9 @@ optran 1 1 1 0 10u 0
 
 run
 
-* average over exactly 100 clock periods
-meas tran charge_start find v(supply_charge) at=1.005u
-meas tran charge_stop find v(supply_charge) at=2.005u
+* average over exactly 100 clock periods, from 1 us after pd
+meas tran charge_start find v(supply_charge) at=1.855u
+meas tran charge_stop find v(supply_charge) at=2.855u
 let idd = (charge_stop - charge_start)/1e-6
 let ipd = -idd * 1e9
 echo "idd = $&idd"

@@ -31,7 +31,7 @@ xpair1b 0 gate common1 tailsup1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as
 
 * column sink at a mid-swing column level
 vcol1 col1 0 0.4
-xload1 col1 vbn1 vbc1 0 vdd1 vdd1 0 column_load
+xload1 col1 vbn1 vbc1 0 0 vdd1 vdd1 0 column_load
 
 * run 2, cold start, pd low
 vpdin2 pdin2 0 0
@@ -52,7 +52,7 @@ xpair2b 0 gate common2 tailsup2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as
 
 * column sink at a mid-swing column level
 vcol2 col2 0 0.4
-xload2 col2 vbn2 vbc2 0 vdd2 vdd2 0 column_load
+xload2 col2 vbn2 vbc2 0 0 vdd2 vdd2 0 column_load
 
 * run 3, release, then a 50 ns pd pulse at 1.1 us
 vpdin3 pdin3 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0 1.1u 0 1.1001u {vdd} 1.15u {vdd} 1.1501u 0)
@@ -73,7 +73,7 @@ xpair3b 0 gate common3 tailsup3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as
 
 * column sink at a mid-swing column level
 vcol3 col3 0 0.4
-xload3 col3 vbn3 vbc3 0 vdd3 vdd3 0 column_load
+xload3 col3 vbn3 vbc3 0 0 vdd3 vdd3 0 column_load
 
 .control
 save v(pd1) v(pd2) v(pd3) i(vcore1) i(vcore2) i(vcore3) i(vtail1) i(vtail2) i(vtail3) i(vcol1) i(vcol2) i(vcol3)

@@ -6,8 +6,8 @@
 
 * pixel and column line
 xpixel vrst rst fd sel col vdd vss pixel3t
-* pull-up tied off, since the single column never lifts its follower
-xload col vbn vbc discharge vdd vdd vss column_load
+* lift and park tied off, since the single column never lifts its follower
+xload col vbn vbc discharge vss vdd vdd vss column_load
 * column line of the array, estimated wire capacitance
 ccolumn col vss 2p
 

@@ -1,11 +1,12 @@
 * Readout for a pair of columns
 * Two column loads and comparator cores share one bias, one set of switch
-* drivers and one latch clock. colhigh lifts both columns for switched biasing.
+* drivers and one latch clock. colhigh lifts both columns for switched biasing,
+* and power-down parks them at vdd.
 .subckt readout_pair col_a col_b ramp clk pd_in settle_in discharge_in colhigh_in az_in azh_in latch_en qout_a qout_b vdd vss
 
 * column loads
-xload_a col_a vbn vbc discharge colhighb vdd vss column_load
-xload_b col_b vbn vbc discharge colhighb vdd vss column_load
+xload_a col_a vbn vbc discharge lift parkb vdd vss column_load
+xload_b col_b vbn vbc discharge lift parkb vdd vss column_load
 
 * bias, shared, at twice the single column's core current
 xbias pd vbn vbc vbp vdd vss bias_pair
@@ -21,8 +22,9 @@ xdrvaz az_in vss vss vdd vdd az sky130_fd_sc_hd__buf_2
 xdrvazh azh_in vss vss vdd vdd azh sky130_fd_sc_hd__buf_2
 xdrvsettle settle_in vss vss vdd vdd settle sky130_fd_sc_hd__buf_2
 
-* pull-up gate, active low
-xdrvcolhigh colhigh_in vss vss vdd vdd colhighb sky130_fd_sc_hd__inv_2
+* lift and park gates
+xdrvlift colhigh_in vss vss vdd vdd lift sky130_fd_sc_hd__buf_2
+xdrvpark pd_in vss vss vdd vdd parkb sky130_fd_sc_hd__inv_2
 
 * latch clock
 * clk goes on the top of the nand2 stack, so with latch_en low the clock
@@ -36,7 +38,8 @@ xdrvq_b q_b vss vss vdd vdd qout_b sky130_fd_sc_hd__buf_1
 * wire loads, twice the single column's on the shared lines
 cwpd pd vss 10f
 cwdis discharge vss 4f
-cwcolhighb colhighb vss 4f
+cwlift lift vss 4f
+cwparkb parkb vss 4f
 cwaz az vss 6f
 cwazh azh vss 4f
 cwsettle settle vss 4f

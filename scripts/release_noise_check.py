@@ -84,7 +84,7 @@ def deck(run, copies, step, reset_on, seed):
         lines += [f"rreset{copy} reset_source drain{copy} 50",
                   f"vnoise{copy} drain{copy} vrst{copy} dc 0 trnoise({NOISE} {step:.6g} 0 0)",
                   f"xrstbuf{copy} rst_source 0 0 bench bench rst{copy} sky130_fd_sc_hd__buf_2",
-                  f"xload{copy} col{copy} vbn vbc low vdd vdd 0 column_load",
+                  f"xload{copy} col{copy} vbn vbc low 0 vdd vdd 0 column_load",
                   f"xpixel{copy} vrst{copy} rst{copy} fd{copy} sel col{copy} vdd 0 pixel3t",
                   f"xphoto{copy} 0 fd{copy} sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8",
                   f"ccol{copy} col{copy} 0 2p"]

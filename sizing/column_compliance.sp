@@ -9,7 +9,7 @@ vsup vdd 0 {supply}
 vpd pd 0 0
 xbias pd vbn vbc vbp vdd 0 bias
 vcol col 0 0.4
-xload col vbn vbc 0 vdd vdd 0 column_load
+xload col vbn vbc 0 0 vdd vdd 0 column_load
 
 .control
 dc vcol 0.4 0 -0.001

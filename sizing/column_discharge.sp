@@ -9,7 +9,7 @@
 vsup vdd 0 {supply}
 vpd pd 0 0
 xbias pd vbn vbc vbp vdd 0 bias
-xload col vbn vbc discharge vdd vdd 0 column_load
+xload col vbn vbc discharge 0 vdd vdd 0 column_load
 vrst vrst 0 1.0
 vrstg rst 0 0
 vsel sel 0 {supply}

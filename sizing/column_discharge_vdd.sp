@@ -9,7 +9,7 @@
 vsup vdd 0 {supply}
 vpd pd 0 0
 xbias pd vbn vbc vbp vdd 0 bias
-xload col vbn vbc discharge colhighb vdd 0 column_load
+xload col vbn vbc discharge lift vdd vdd 0 column_load
 vrst vrst 0 1.0
 vrstg rst 0 0
 vsel sel 0 {supply}
@@ -18,7 +18,7 @@ xpixel vrst rst fd sel col vdd 0 pixel3t
 ccol col 0 2.85p
 
 * pull-up for 800 ns, then a long discharge pulse
-vhigh colhighb 0 pwl(0 0 800n 0 800.1n {supply})
+vlift lift 0 pwl(0 {supply} 800n {supply} 800.1n 0)
 vdis discharge 0 pwl(0 0 800n 0 800.1n {supply} 1000n {supply} 1000.1n 0)
 
 .control
