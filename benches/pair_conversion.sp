@@ -8,7 +8,7 @@ dryreset pair conversion in switched mode
 * and column b dark. It converts the signal levels with the first ramp, resets
 * the pixels, asks for the second preparation with sample and converts the
 * reset levels with the second ramp.
-.param row0=45n release0=1350n down0=1400n row1=1805n
+.param row0=45n release0=1600n down0=1650n row1=2005n
 .param window1=480n window2=2560n
 .param reset1={row1+2150n} sample1={row1+3193n}
 .param ramp1={row1+1605n} ramp2={row1+4835n}

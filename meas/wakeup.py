@@ -90,14 +90,14 @@ def worst(values, key=abs):
     return max(values, key=key)
 
 
-def measure_table(table, threshold):
+def measure_table(table, threshold, pixels=PIXELS):
     time = table["time"]
     if time[-1] - time[0] < 2 * FINAL_SPAN:
         raise MeasureError("record too short for a final column level")
     release = first_crossing(time, table["pd"], threshold, -1)
     settle_open = first_crossing(time, table["settle"], threshold, -1, after=release)
     pixels = {name: measure_pixel(time, table, suffix, threshold, release, settle_open)
-              for name, suffix in PIXELS.items()}
+              for name, suffix in pixels.items()}
 
     figures = [
         ("wake_us", worst(p["wake_us"] for p in pixels.values())),
