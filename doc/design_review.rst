@@ -8,7 +8,10 @@ reading of the plan against the specification added cases S1 to S4. A
 second review, of the plan as revised after the first circuit was measured,
 added R10 to R12, and the work on that revision added cases S5 to S8. A
 third review, of the drawn core and the time that its sign-off takes, added
-R13 to R17, and the work on the offset and power added R18 and R19. The last column names the test and says what the sign-off run
+R13 to R17, and the work on the offset and power added S9 and S10. A
+fourth review, of the pair of columns with switched biasing, added R18 to
+R22, a review of the landed single column's benches added S11 to S15, and
+the work on the pair added S16 to S19. The last column names the test and says what the sign-off run
 that the README names shows.
 
 .. list-table::
@@ -267,7 +270,7 @@ that the README names shows.
        must end within 60 minutes, aiming at the specification's 30.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone, timed, with each
        bench's CPU-minutes in the README. Met: 25.0 minutes on two cores on a clean clone of commit 082c600 (49 CPU-minutes), against 58 minutes on eight cores before the benches were reworked. The offset bench takes 25.3 of the two-core minutes and the conversion bench 12.3.
-   * - R18
+   * - S9
      - Cout matched to Chold on out costs about 0.5 ns of lag behind the
        ramp for each femtofarad at ss, 1.62 V, 105 C: one 12.7 fF unit cost
        6 ns on the extracted core, while out already carries 21 fF of wiring
@@ -278,7 +281,7 @@ that the README names shows.
        trip with mismatch off over the corners.
      - ``offset_systematic`` at every corner and ``delay_slow_hot`` on the
        extracted core. Met: +0.10, +0.15 and -0.05 mV, 34.1 ns.
-   * - R19
+   * - S10
      - With eight input units, az closing at the end of the discharge pulled
        back a gate that the discharge had carried down, and the step kicked
        the column about 50 mV above its level through Ccol. The follower only

@@ -24,7 +24,7 @@ def logic(time, spans):
 
 
 def row_case(signal_mv=(8.0, 5.0), reset_mv=(230.0, 6.3), lag=(15e-9, 25e-9), column_drop_mv=0.0,
-             reset_spans=((1.55e-6, 1.9e-6),), power_uw=160.0):
+             reset_spans=((1.55e-6, 1.9e-6),), power_uw=160.0, reset_lag=None):
     """One switched row: azh opens, a signal ramp, a sample request and a reset ramp for both columns."""
     time = numpy.arange(0, 5.4e-6, STEP)
     clk = square(time, 0.5 * PERIOD, PERIOD)
@@ -41,10 +41,11 @@ def row_case(signal_mv=(8.0, 5.0), reset_mv=(230.0, 6.3), lag=(15e-9, 25e-9), co
         col = numpy.full_like(time, 0.45)
         col[time < azh_open - 0.1e-6] += column_drop_mv * 1e-3
         q = numpy.zeros_like(time)
-        for (start, end), level in zip(windows, (signal_mv[index], reset_mv[index])):
+        lags = (lag[index], reset_lag[index] if reset_lag else lag[index])
+        for (start, end), level, delay in zip(windows, (signal_mv[index], reset_mv[index]), lags):
             col[(time >= start - 0.1e-6) & (time < end)] = 0.45 + level * 1e-3
             cross = start + (level + 8.0) * 1e-3 / slope
-            q[(time >= cross + lag[index]) & (time < end)] = VDD
+            q[(time >= cross + delay) & (time < end)] = VDD
         table[f"col_{column}"] = col
         table[f"q_{column}"] = q
     table.update({
@@ -80,6 +81,14 @@ def test_known_codes_errors_and_power():
     assert figures["rst_high_in_colhigh"] == [0]
     assert figures["colhigh_windows"] == [2]
     assert figures["q_at_ready"] == [0, 0]
+
+
+@pytest.mark.parametrize("signal_lag, reset_lag, sign", [(10e-9, 32e-9, 1), (32e-9, 10e-9, -1)])
+def test_a_slower_conversion_moves_the_error_by_its_sign(signal_lag, reset_lag, sign):
+    print(f"checking lags of {signal_lag * 1e9:.0f} and {reset_lag * 1e9:.0f} ns, 2.2 steps apart")
+    figures = figures_of(row_case(lag=(signal_lag, signal_lag), reset_lag=(reset_lag, reset_lag)))
+    for error in figures["pair_cds_error_steps"]:
+        assert 1.2 <= sign * error <= 3.2
 
 
 def test_zero_is_taken_at_azh_opening():

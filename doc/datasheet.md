@@ -16,7 +16,7 @@ dryreset is the column end of a single-slope ADC for a 3T-pixel imager in SKY130
 | qout | output | Decision, high once the ramp has crossed the column |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-The sequencer has the inputs clk, rst_n and enable, and the outputs pd, settle, discharge, az, azh, latch_en and ready. The comparator takes settle from the sequencer through a kit buffer inside the macro (settle_in at the top level).
+The sequencer has the inputs clk, rst_n, enable, mode and sample, and the outputs pd, settle, discharge, colhigh, az, azh, latch_en and ready. The single column ties mode and sample low and leaves colhigh unused. The comparator takes settle from the sequencer through a kit buffer inside the macro (settle_in at the top level).
 
 ## Operation
 
