@@ -4,7 +4,15 @@ import numpy
 
 from meas.waves import MeasureError, crossings, first_crossing, main, read_table, value_at
 
-VECTORS = ["clk", "count", "ramp", "col", "q", "ready", "az", "clkb", "pd"]
+VECTORS = ["clk", "count", "ramp", "col", "q", "ready", "az", "azh", "clkb", "pd"]
+
+# The zero is read over the clock period that ends this long before azh opens.
+ZERO_GUARD = 1e-9
+
+# fewest dithered conversions of a level, and the widest gap between their
+# crossings' phases, in steps, which bounds what is left of the quantization
+LEAST_DITHER = 5
+WIDEST_GAP = 0.25
 
 
 def windows(time, count, threshold):
@@ -20,6 +28,23 @@ def windows(time, count, threshold):
     return pairs
 
 
+def mean_over(time, value, start, end):
+    """Time average of a sampled value over [start, end], on the solver's uneven points."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"averaging span {start:g} to {end:g} s is outside the record")
+    inside = (time > start) & (time < end)
+    points = numpy.concatenate(([start], time[inside], [end]))
+    levels = numpy.interp(points, time, value)
+    return float(numpy.sum((levels[1:] + levels[:-1]) / 2 * numpy.diff(points)) / (end - start))
+
+
+def running_mean(time, value, period):
+    """Mean of a sampled value over the period centred on each of its points."""
+    integral = numpy.concatenate(([0.0], numpy.cumsum((value[1:] + value[:-1]) / 2 * numpy.diff(time))))
+    return (numpy.interp(time + period / 2, time, integral)
+            - numpy.interp(time - period / 2, time, integral)) / period
+
+
 def convert(table, start, end, clock_edges, threshold):
     """Single-slope counter: clock edges inside the window until q is seen high."""
     time, q = table["time"], table["q"]
@@ -33,6 +58,44 @@ def convert(table, start, end, clock_edges, threshold):
     raise MeasureError(f"q never rose in the ramp window {start:g} to {end:g} s")
 
 
+def edge_of(table, start, end, clock_edges, threshold, period, column, difference):
+    """Code, q edge, ramp crossing, column there, ramp step and start level of one window."""
+    time = table["time"]
+    code, rise = convert(table, start, end, clock_edges, threshold)
+    inside = (time > start) & (time < end)
+    cross = first_crossing(time[inside], difference[inside], 0.0, 1)
+    ramp_span = (time > start + 2 * period) & (time < cross)
+    if numpy.count_nonzero(ramp_span) < 3:
+        raise MeasureError(f"ramp window at {start:g} s crosses before it has a slope")
+    slope, intercept = numpy.polyfit(time[ramp_span] - start, table["ramp"][ramp_span], 1)
+    if slope <= 0:
+        raise MeasureError(f"ramp window at {start:g} s does not rise")
+    return {"code": code, "start": start, "rise": rise, "cross": cross,
+            "column": value_at(time, column, cross), "step": slope * period, "start_level": intercept}
+
+
+def quantization_free(edges, clock_edges, period):
+    """Counter offset of one level's conversions with the quantization removed.
+
+    Each conversion's code less its crossing's place in the window, in clock
+    periods, lies within one step above the counter's true offset, further up
+    the earlier in its period the crossing falls. Crossings that step through
+    the whole period put the offset at the middle of that spread less half a
+    step, within half the widest gap between their phases.
+    """
+    starts = numpy.mod([(edge["start"] - clock_edges[0]) / period for edge in edges], 1.0)
+    if numpy.ptp(numpy.mod(starts - starts[0] + 0.5, 1.0)) > 0.05:
+        raise MeasureError("ramp windows of one level start at different phases of the clock")
+    places = numpy.array([(edge["cross"] - edge["start"]) / period for edge in edges])
+    excess = numpy.array([edge["code"] for edge in edges]) - places
+    phases = numpy.sort(numpy.mod(places, 1.0))
+    gap = float(numpy.max(numpy.diff(numpy.concatenate((phases, [phases[0] + 1.0])))))
+    spread = float(numpy.max(excess) - numpy.min(excess))
+    if spread > 1.0 + WIDEST_GAP:
+        raise MeasureError(f"codes of one level, less their crossings, spread over {spread:.2f} steps")
+    return (numpy.max(excess) + numpy.min(excess) - 1.0) / 2, gap
+
+
 def measure_table(table):
     time = table["time"]
     threshold = 0.5 * float(numpy.max(table["clk"]))
@@ -42,39 +105,68 @@ def measure_table(table):
     period = float(numpy.median(numpy.diff(clock_edges)))
 
     az_opens = crossings(time, table["az"], threshold, -1)
+    frozen = crossings(time, table["azh"], threshold, -1)
+    if len(frozen) == 0:
+        raise MeasureError("azh never opens")
+    if len(az_opens) != len(frozen):
+        raise MeasureError(f"az opens {len(az_opens)} times and azh {len(frozen)} times")
+    if numpy.any(az_opens > frozen) or numpy.any(az_opens[1:] < frozen[:-1]):
+        raise MeasureError("azh opens before az in a row")
+
     ramps = windows(time, table["count"], threshold)
-    if len(az_opens) == 0:
-        raise MeasureError("az never opens")
-    if len(ramps) != 2 * len(az_opens):
-        raise MeasureError(f"{len(ramps)} ramp windows for {len(az_opens)} rows, two a row expected")
+    for start, end in ramps:
+        if start < frozen[0] or value_at(time, table["azh"], start) > threshold:
+            raise MeasureError(f"ramp window at {start:g} s starts before the zero is frozen")
+    bounds = list(frozen[1:]) + [numpy.inf]
+
+    # The latch kicks the column at every clock edge, so the column is read as
+    # its mean over one period, at the zero and at each crossing alike.
+    column = running_mean(time, table["col"], period)
 
     figures = []
-    for row, opened in enumerate(az_opens):
-        # zeroed levels half a period before az opens, clear of switching
-        ramp_zero = value_at(time, table["ramp"], opened - period / 2)
-        column_zero = value_at(time, table["col"], opened - period / 2)
-        difference = (table["ramp"] - ramp_zero) - (table["col"] - column_zero)
-        edges = []
-        for start, end in ramps[2 * row:2 * row + 2]:
-            if start < opened:
-                raise MeasureError(f"ramp window at {start:g} s starts before az opens")
-            code, rise = convert(table, start, end, clock_edges, threshold)
-            inside = (time > start) & (time < end)
-            cross = first_crossing(time[inside], difference[inside], 0.0, 1)
-            ramp_span = (time > start + 2 * period) & (time < cross)
-            if numpy.count_nonzero(ramp_span) < 3:
-                raise MeasureError(f"ramp window at {start:g} s crosses before it has a slope")
-            slope = numpy.polyfit(time[ramp_span], table["ramp"][ramp_span], 1)[0]
-            if slope <= 0:
-                raise MeasureError(f"ramp window at {start:g} s does not rise")
-            edges.append({"code": code, "rise": rise, "cross": cross,
-                          "column": value_at(time, table["col"], cross), "step": slope * period})
-        signal, reset = edges
+    dithered = 0
+    for row, opened in enumerate(frozen):
+        # zeroed levels over the clock period before azh opens
+        zero_end = opened - ZERO_GUARD
+        ramp_zero = mean_over(time, table["ramp"], zero_end - period, zero_end)
+        column_zero = mean_over(time, table["col"], zero_end - period, zero_end)
+        difference = (table["ramp"] - ramp_zero) - (column - column_zero)
+
+        spans = [(start, end) for start, end in ramps if opened < start < bounds[row]]
+        if not spans or len(spans) % 2:
+            raise MeasureError(f"{len(spans)} ramp windows in row {row + 1}, a signal and a reset"
+                               " level converted equally often expected")
+        edges = [edge_of(table, start, end, clock_edges, threshold, period, column, difference)
+                 for start, end in spans]
+        count = len(edges) // 2
+        signals, resets = edges[:count], edges[count:]
+
+        # first conversion of each level, the counter as it runs
+        signal, reset = signals[0], resets[0]
         column_steps = (reset["column"] - signal["column"]) / signal["step"]
         figures += [("code_signal", signal["code"]), ("code_reset", reset["code"]),
                     ("column_steps", column_steps),
                     ("cds_error_steps", reset["code"] - signal["code"] - column_steps)]
-        figures += [("lag_ns", (edge["rise"] - edge["cross"]) * 1e9) for edge in edges]
+        figures += [("lag_ns", (edge["rise"] - edge["cross"]) * 1e9) for edge in (signal, reset)]
+
+        # dithered conversions, quantization averaged out
+        if count > 1:
+            if count < LEAST_DITHER:
+                raise MeasureError(f"row {row + 1} converts each level {count} times,"
+                                   f" at least {LEAST_DITHER} expected")
+            signal_offset, signal_gap = quantization_free(signals, clock_edges, period)
+            reset_offset, reset_gap = quantization_free(resets, clock_edges, period)
+            gap = max(signal_gap, reset_gap)
+            if gap > WIDEST_GAP:
+                raise MeasureError(f"crossings of row {row + 1} leave {gap:.2f} of a clock period"
+                                   " unvisited")
+            # A reset ramp that starts lower than the signal ramp counts more.
+            start_steps = (signal["start_level"] - reset["start_level"]) / signal["step"]
+            figures += [("dither_count", count), ("dither_gap_steps", gap),
+                        ("cds_systematic_steps", reset_offset - signal_offset + start_steps)]
+            dithered += 1
+    if not dithered:
+        raise MeasureError("no row converts its levels dithered")
 
     # latch clock resting high while zeroing and in power-down
     idle = (table["az"] > threshold) | (table["pd"] > threshold)

@@ -1,14 +1,21 @@
 """Tests of the conversion measurement"""
 
+import os
+import shutil
+
 import numpy
 import pytest
 
 from meas import conversion
 from meas.waves import MeasureError, read_table
 
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 PERIOD = 10e-9
 STEP = 1e-9
 VDD = 1.8
+SLOPE = 1e-3 / PERIOD
+COLUMN = 0.45
+RAMP = 0.6
 
 
 def square(time, first_edge, period):
@@ -16,43 +23,80 @@ def square(time, first_edge, period):
     return numpy.where(phase < period / 2, VDD, 0.0)
 
 
+def between(time, start, end):
+    """Samples from start up to end, each time rounded to its sample."""
+    return (time > start - STEP / 2) & (time < end - STEP / 2)
+
+
 def logic(time, spans):
     level = numpy.zeros_like(time)
     for start, end in spans:
-        level[(time >= start) & (time < end)] = VDD
+        level[between(time, start, end)] = VDD
     return level
 
 
-def row_case(signal_mv=(8.0, 5.0), reset_mv=(60.0, 140.0), lag=15e-9, ramp_sign=1.0):
-    """Two rows: az opens, a signal ramp and a reset ramp, q rising lag after each crossing."""
-    time = numpy.arange(0, 8e-6, STEP)
-    clk = square(time, 0.5 * PERIOD, PERIOD)
-    slope = ramp_sign * 1e-3 / PERIOD
-    ramp = numpy.full_like(time, 0.6)
-    col = numpy.full_like(time, 0.45)
+def record(rows=((8.0, 60.0, 1), (5.0, 30.0, 10)), lag=15.37e-9, reset_lag=None, ramp_sign=1.0,
+           drop_mv=0.0, ripple_mv=0.0, drift_mv=0.0, track=False, reset_below_mv=0.0):
+    """Rows of signal and reset conversions, q rising lag after each crossing.
+
+    Each row is (signal mV, reset mV, conversions of each level). The k-th
+    conversion of a level starts its ramp k/N of a step lower. The comparator
+    is modelled with its zero frozen at azh opening: drop_mv moves the column
+    between az and azh opening, and ripple_mv is a square step on the column
+    at every clock edge from az opening on, which the comparator does not see. drift_mv moves the
+    column from one conversion of a level to the next, and track moves each
+    ramp's start with it. reset_below_mv starts every reset ramp that much lower.
+    """
+    reset_lag = lag if reset_lag is None else reset_lag
+    spans = []
+    base = 0.0
+    for signal_mv, reset_mv, count in rows:
+        signal_length = (signal_mv + 8.0 + 12.0) * PERIOD
+        reset_length = (reset_mv + 8.0 + 12.0) * PERIOD
+        windows = [(base + 0.5e-6 + k * (signal_length + 50e-9), signal_mv + k * drift_mv,
+                    k / count - track * k * drift_mv, lag, signal_length) for k in range(count)]
+        reset_start = windows[-1][0] + signal_length + 0.3e-6
+        windows += [(reset_start + k * (reset_length + 50e-9), reset_mv + k * drift_mv,
+                     k / count - track * k * drift_mv + reset_below_mv, reset_lag, reset_length)
+                    for k in range(count)]
+        end = windows[-1][0] + reset_length + 0.2e-6
+        spans.append((base, windows, reset_start, end))
+        base = numpy.ceil(end / 1e-6) * 1e-6
+
+    time = numpy.arange(round(base / STEP)) * STEP
+    clk = square(time, 0.525 * PERIOD, PERIOD)
+    ramp = numpy.full_like(time, RAMP)
+    col = numpy.full_like(time, COLUMN)
     q = numpy.zeros_like(time)
-    az_spans, count_spans, ready_rises = [], [], []
-    for row, base in enumerate((0.0, 4e-6)):
+    az_spans, azh_spans, count_spans, ready_spans = [], [], [], []
+    for base, windows, reset_start, end in spans:
         az_open = base + 0.3e-6
+        azh_open = az_open + 0.12e-6
         az_spans.append((base + 0.1e-6, az_open))
-        ready_rises.append(az_open + 0.1e-6)
-        for window, (start, level) in enumerate(((base + 0.5e-6, signal_mv[row]),
-                                                 (base + 1.5e-6, reset_mv[row]))):
-            end = start + 2.56e-6 if window else start + 0.48e-6
-            end = min(end, base + 4e-6 - 0.05e-6)
-            inside = (time >= start) & (time < end)
-            ramp[inside] = 0.6 - 8e-3 + slope * (time[inside] - start)
-            col[(time >= start - 0.1e-6) & (time < end)] = 0.45 + level * 1e-3
-            cross = start + (level + 8.0) * 1e-3 / abs(slope)
-            q[(time >= cross + lag) & (time < end)] = VDD
-            count_spans.append((start, end))
-    table = {
+        azh_spans.append((base + 0.1e-6, azh_open))
+        ready_spans.append((azh_open + 0.02e-6, end))
+        col[between(time, az_open + 0.06e-6, end)] -= drop_mv * 1e-3
+        zero = COLUMN - drop_mv * 1e-3
+        for start, level, dither, delay, length in windows:
+            bottom = RAMP - 8e-3 - dither * 1e-3
+            inside = between(time, start, start + length)
+            ramp[inside] = bottom + ramp_sign * SLOPE * (time[inside] - start)
+            held = between(time, start - 40e-9, start + length + 50e-9)
+            if start < reset_start:
+                held |= between(time, start, reset_start)
+            col[held] = zero + level * 1e-3
+            cross = start + (level + 8.0 + dither) * 1e-3 / SLOPE
+            edge = numpy.clip((time - cross - delay) / (2 * STEP) + 0.5, 0.0, 1.0) * VDD
+            q = numpy.where(inside, numpy.maximum(q, edge), q)
+            count_spans.append((start, start + length))
+        latching = between(time, az_open, end)
+        col[latching] += ripple_mv * 1e-3 * (clk[latching] / VDD - 0.5)
+    return {
         "time": time, "clk": clk, "count": logic(time, count_spans), "ramp": ramp, "col": col,
-        "q": q, "ready": logic(time, [(t, t + 1e-6) for t in ready_rises]),
-        "az": logic(time, az_spans), "clkb": numpy.full_like(time, VDD),
-        "pd": logic(time, [(3.9e-6, 4.0e-6)]),
+        "q": q, "ready": logic(time, ready_spans), "az": logic(time, az_spans),
+        "azh": logic(time, azh_spans), "clkb": numpy.full_like(time, VDD),
+        "pd": logic(time, [(spans[0][3], spans[0][3] + 0.1e-6)]),
     }
-    return table
 
 
 def figures_of(table):
@@ -63,41 +107,154 @@ def figures_of(table):
 
 
 def test_known_codes_and_lags():
-    figures = figures_of(row_case())
-    # the column moves 52 and 135 mV between the samples, so 52 and 135 steps apart
-    assert figures["column_steps"] == pytest.approx([52.0, 135.0], abs=0.01)
+    print("checking codes, lags and column steps of two rows")
+    figures = figures_of(record())
+    assert figures["column_steps"] == pytest.approx([52.0, 25.0], abs=0.01)
     assert all(abs(error) <= 1 for error in figures["cds_error_steps"])
-    assert figures["lag_ns"] == pytest.approx([15.0] * 4, abs=1.0)
+    assert figures["lag_ns"] == pytest.approx([15.37] * 4, abs=0.1)
     # a crossing at step 16 (8 mV below plus 8 mV) and 15 ns of lag gives code 17 or 18
     assert figures["code_signal"][0] in (17, 18)
     assert figures["q_at_ready"] == [0, 0]
     assert figures["clkb_idle_falls"] == [0]
+    assert figures["dither_count"] == [10]
 
 
 def test_negative_lag_is_reported_as_negative():
-    figures = figures_of(row_case(lag=-5e-9))
-    assert figures["lag_ns"] == pytest.approx([-5.0] * 4, abs=1.0)
+    figures = figures_of(record(lag=-5e-9))
+    assert figures["lag_ns"] == pytest.approx([-5.0] * 4, abs=0.5)
 
 
 def test_unequal_rows_in_both_orders():
-    forward = figures_of(row_case(signal_mv=(8.0, 8.0), reset_mv=(60.0, 140.0)))
-    backward = figures_of(row_case(signal_mv=(8.0, 8.0), reset_mv=(140.0, 60.0)))
+    forward = figures_of(record(rows=((8.0, 60.0, 5), (8.0, 140.0, 1))))
+    backward = figures_of(record(rows=((8.0, 140.0, 1), (8.0, 60.0, 5))))
+    assert forward["column_steps"] == pytest.approx([52.0, 132.0], abs=0.01)
     assert forward["column_steps"] == pytest.approx(backward["column_steps"][::-1], abs=0.01)
 
 
-def test_wrong_code_shows_as_error():
-    table = row_case()
-    # q rises 30 ns late in the reset window of row one only: three steps of error
-    window = (table["time"] >= 1.5e-6) & (table["time"] < 4.0e-6)
-    rise = numpy.nonzero(window & (table["q"] > 0.9))[0][0]
-    table["q"][rise:rise + 30] = 0.0
+def test_column_move_before_azh_opens_is_in_the_zero():
+    print("checking a column that falls 1 mV between az and azh opening")
+    still = figures_of(record())
+    moved = figures_of(record(drop_mv=1.0))
+    # a zero read at az opening would put every crossing 10 ns early and read 25 ns
+    assert moved["lag_ns"] == pytest.approx([15.37] * 4, abs=0.1)
+    assert moved["cds_error_steps"] == pytest.approx(still["cds_error_steps"], abs=0.01)
+    assert moved["code_signal"] == still["code_signal"]
+
+
+def test_column_move_shows_in_the_lag_when_the_comparator_misses_it():
+    print("checking that a zero 1 mV off reads as 10 ns of lag")
+    table = record()
+    later = table["time"] >= 0.42e-6 + 0.06e-6
+    table["col"][later & (table["time"] < 2.5e-6)] -= 1e-3
     figures = figures_of(table)
-    assert figures["cds_error_steps"][0] == pytest.approx(3.0, abs=1.0)
-    assert figures["cds_error_steps"][0] > 1.5
+    # the column falls after azh opens, so the comparator trips 10 ns early against its zero
+    assert figures["lag_ns"] == pytest.approx([25.37, 25.37, 15.37, 15.37], abs=0.1)
+
+
+@pytest.mark.parametrize("ripple_mv", [0.5, -0.5])
+def test_clock_step_on_the_column_is_averaged_out(ripple_mv):
+    print(f"checking a {ripple_mv:+} mV step on the column at every clock edge")
+    figures = figures_of(record(ripple_mv=ripple_mv))
+    # a zero or a crossing read at one point would be 0.25 mV off, 2.5 ns of lag
+    assert figures["lag_ns"] == pytest.approx([15.37] * 4, abs=0.1)
+    assert figures["column_steps"] == pytest.approx([52.0, 25.0], abs=0.01)
+
+
+@pytest.mark.parametrize("skew_ns, expected", [(3.0, 0.3), (-3.0, -0.3), (6.0, 0.6), (0.0, 0.0)])
+def test_systematic_error_through_the_dither(skew_ns, expected):
+    print(f"checking a reset edge {skew_ns:+} ns behind the signal edge")
+    figures = figures_of(record(reset_lag=15.37e-9 + skew_ns * 1e-9))
+    # ten equal ramp offsets leave under 0.1 steps of quantization
+    assert figures["cds_systematic_steps"] == pytest.approx([expected], abs=0.1)
+
+
+def test_lower_reset_ramp_counts_as_error():
+    print("checking reset ramps that start 0.3 steps below the signal ramps")
+    figures = figures_of(record(reset_below_mv=0.3))
+    assert figures["cds_systematic_steps"] == pytest.approx([0.3], abs=0.1)
+
+
+def test_systematic_error_in_both_orders():
+    first = figures_of(record(rows=((5.0, 30.0, 10), (8.0, 60.0, 1)), reset_lag=18.37e-9))
+    second = figures_of(record(rows=((8.0, 60.0, 1), (5.0, 30.0, 10)), reset_lag=18.37e-9))
+    assert first["cds_systematic_steps"] == pytest.approx([0.3], abs=0.1)
+    assert second["cds_systematic_steps"] == pytest.approx(first["cds_systematic_steps"], abs=0.01)
+
+
+def test_first_conversion_alone_keeps_its_quantization():
+    print("checking that the counter's own figure still carries a whole step")
+    figures = figures_of(record(rows=((8.0, 60.0, 1), (5.0, 30.0, 10)), reset_lag=18.37e-9))
+    assert figures["cds_systematic_steps"] == pytest.approx([0.3], abs=0.1)
+    assert abs(figures["cds_error_steps"][1] - 0.3) > 0.25
+
+
+def test_crossings_bunched_by_a_drifting_column_fail():
+    print("checking a column that falls 1.05 steps between dithered conversions")
+    # the crossings then move on by 0.05 of a period each, covering under half of it
+    with pytest.raises(MeasureError, match="unvisited"):
+        conversion.measure_table(record(drift_mv=-1.05))
+
+
+def test_ramp_that_follows_a_drifting_column_recovers_the_error():
+    figures = figures_of(record(drift_mv=-1.05, track=True, reset_lag=18.37e-9))
+    assert figures["cds_systematic_steps"] == pytest.approx([0.3], abs=0.1)
+    assert figures["dither_gap_steps"] == pytest.approx([0.1], abs=0.01)
+
+
+def test_window_on_another_clock_phase_fails():
+    table = record()
+    # the third signal window of row two opens 3 ns late
+    start = 3e-6 + 0.5e-6 + 2 * ((5.0 + 20.0) * PERIOD + 50e-9)
+    table["count"][between(table["time"], start, start + 3e-9)] = 0.0
+    with pytest.raises(MeasureError, match="phases of the clock"):
+        conversion.measure_table(table)
+
+
+def test_too_few_dithered_conversions_fail():
+    with pytest.raises(MeasureError, match="at least"):
+        conversion.measure_table(record(rows=((5.0, 30.0, 3), (8.0, 60.0, 1))))
+
+
+def test_no_dithered_row_fails():
+    with pytest.raises(MeasureError, match="dithered"):
+        conversion.measure_table(record(rows=((5.0, 30.0, 1), (8.0, 60.0, 1))))
+
+
+def test_ramp_before_the_zero_is_frozen_fails():
+    table = record()
+    # azh opens 70 ns after the first window starts
+    table["azh"][(table["time"] >= 0.42e-6) & (table["time"] < 0.57e-6)] = VDD
+    with pytest.raises(MeasureError, match="frozen"):
+        conversion.measure_table(table)
+
+
+def test_azh_that_never_opens_fails():
+    table = record()
+    table["azh"][:] = VDD
+    with pytest.raises(MeasureError, match="azh"):
+        conversion.measure_table(table)
+
+
+def test_azh_opening_before_az_fails():
+    table = record()
+    table["azh"] = numpy.roll(table["az"], -200)
+    with pytest.raises(MeasureError, match="before az"):
+        conversion.measure_table(table)
+
+
+def test_wrong_code_shows_as_error():
+    table = record()
+    # q rises 35 ns late in the reset window of row one only: three or four steps of error
+    window = (table["time"] >= 1.0e-6) & (table["time"] < 1.9e-6)
+    rise = numpy.nonzero(window & (table["q"] > 0.9))[0][0]
+    table["q"][rise - 1:rise + 35] = 0.0
+    figures = figures_of(table)
+    assert 3.0 - 1e-6 <= figures["cds_error_steps"][0] <= 4.0 + 1e-6
+    assert figures["cds_error_steps"][1] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_clock_falling_during_zeroing_is_counted():
-    table = row_case()
+    table = record()
     spans = [(0.15e-6 + k * PERIOD, 0.15e-6 + k * PERIOD + PERIOD / 2) for k in range(3)]
     table["clkb"] = VDD - logic(table["time"], spans)
     assert figures_of(table)["clkb_idle_falls"] == [3]
@@ -105,14 +262,31 @@ def test_clock_falling_during_zeroing_is_counted():
 
 def test_falling_ramp_fails():
     with pytest.raises(MeasureError):
-        conversion.measure_table(row_case(ramp_sign=-1.0))
+        conversion.measure_table(record(ramp_sign=-1.0))
 
 
 def test_q_that_never_rises_fails():
-    table = row_case()
+    table = record()
     table["q"][:] = 0.0
     with pytest.raises(MeasureError):
         conversion.measure_table(table)
+
+
+def test_level_converted_once_less_fails():
+    table = record()
+    # drop the last reset conversion of row two
+    last = numpy.nonzero(table["count"] > 0.9)[0][-1]
+    table["count"][last - 1000:last + 1] = 0.0
+    with pytest.raises(MeasureError, match="equally often"):
+        conversion.measure_table(table)
+
+
+@pytest.mark.parametrize("case", ["conversion_no_azh", "conversion_garbled"])
+def test_broken_record_fails(tmp_path, case):
+    print(f"checking that {case} fails")
+    shutil.copy(os.path.join(CASES, case, "conversion.txt"), tmp_path)
+    with pytest.raises(MeasureError):
+        conversion.measure(str(tmp_path))
 
 
 def test_missing_vector_fails(tmp_path):
@@ -120,13 +294,6 @@ def test_missing_vector_fails(tmp_path):
     path.write_text("time v(clk)\n0 0\n1e-9 1.8\n2e-9 0\n")
     with pytest.raises(MeasureError):
         read_table(path, conversion.VECTORS)
-
-
-def test_garbled_file_fails(tmp_path):
-    path = tmp_path / "conversion.txt"
-    path.write_text("time v(clk)\n0 0\n1e-9 abc\n2e-9 0\n")
-    with pytest.raises(MeasureError):
-        read_table(path, ["clk"])
 
 
 def test_missing_file_fails(tmp_path):
