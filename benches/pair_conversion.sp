@@ -64,6 +64,7 @@ cqout_b qout_b 0 3f
 .tran 0.25n {ramp2+70n+window2}
 .save v(clk) v(count) v(rampsrc) v(xdut.col_a) v(xdut.col_b) v(qout_a) v(qout_b) v(ready) v(xdut.xreadout.az)
 + v(xdut.xreadout.azh) v(xdut.xreadout.clkb) v(xdut.xreadout.pd) v(colhigh) v(rst) v(sample) i(vdd) v(vdd)
++ v(xdut.xreadout.xcomparator_a.out) v(xdut.xreadout.xcomparator_a.ref) v(xdut.xreadout.xcomparator_b.out) v(xdut.xreadout.xcomparator_b.ref)
 
 .control
 set wr_singlescale
@@ -80,6 +81,10 @@ let pd = v(xdut.xreadout.pd)
 let ramp = v(rampsrc)
 let rst = v(rst)
 let supply_power = -v(vdd)*i(vdd)
-wrdata pair_conversion.txt v(clk) v(count) ramp col_a col_b q_a q_b v(ready) az azh clkb pd v(colhigh) rst v(sample) supply_power
+let out_a = v(xdut.xreadout.xcomparator_a.out)
+let ref_a = v(xdut.xreadout.xcomparator_a.ref)
+let out_b = v(xdut.xreadout.xcomparator_b.out)
+let ref_b = v(xdut.xreadout.xcomparator_b.ref)
+wrdata pair_conversion.txt v(clk) v(count) ramp col_a col_b q_a q_b v(ready) az azh clkb pd v(colhigh) rst v(sample) supply_power out_a ref_a out_b ref_b
 .endc
 .end

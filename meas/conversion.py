@@ -4,16 +4,12 @@ import numpy
 
 from meas.waves import MeasureError, crossings, first_crossing, main, read_table, value_at
 
-VECTORS = ["clk", "count", "ramp", "col", "q", "ready", "az", "azh", "clkb", "pd"]
+VECTORS = ["clk", "count", "ramp", "col", "q", "ready", "az", "azh", "clkb", "pd", "out", "ref"]
 
 # The zero is read over the clock period that ends this long before azh opens.
 ZERO_GUARD = 1e-9
-
-# fewest dithered conversions of a level, and the widest gap between their
-# crossings' phases, in steps, which bounds what is left of the quantization
-LEAST_DITHER = 5
-WIDEST_GAP = 0.25
-
+# the latch's input is read this long before each fall of clkb
+EVALUATION_LEAD = 0.2e-9
 
 def windows(time, count, threshold):
     """Counter-enable windows as (start, end) pairs."""
@@ -70,30 +66,32 @@ def edge_of(table, start, end, clock_edges, threshold, period, column, differenc
     slope, intercept = numpy.polyfit(time[ramp_span] - start, table["ramp"][ramp_span], 1)
     if slope <= 0:
         raise MeasureError(f"ramp window at {start:g} s does not rise")
-    return {"code": code, "start": start, "rise": rise, "cross": cross,
+    return {"code": code, "start": start, "end": end, "rise": rise, "cross": cross,
             "column": value_at(time, column, cross), "step": slope * period, "start_level": intercept}
 
 
-def quantization_free(edges, clock_edges, period):
-    """Counter offset of one level's conversions with the quantization removed.
+def trip(time, decision, evaluations, start, end):
+    """Time in a window at which the latch's input, out less ref, changes sign.
 
-    Each conversion's code less its crossing's place in the window, in clock
-    periods, lies within one step above the counter's true offset, further up
-    the earlier in its period the crossing falls. Crossings that step through
-    the whole period put the offset at the middle of that spread less half a
-    step, within half the widest gap between their phases.
+    The latch sees out against ref as each evaluation starts, so the input is
+    read just before each fall of clkb and interpolated between two of them.
+    The crossing is that of the preamp alone, with no wait for the next clock
+    edge, and a period's mean of out less ref would carry the latch's
+    kickback, which reads up to three quarters of a step apart at ff.
     """
-    starts = numpy.mod([(edge["start"] - clock_edges[0]) / period for edge in edges], 1.0)
-    if numpy.ptp(numpy.mod(starts - starts[0] + 0.5, 1.0)) > 0.05:
-        raise MeasureError("ramp windows of one level start at different phases of the clock")
-    places = numpy.array([(edge["cross"] - edge["start"]) / period for edge in edges])
-    excess = numpy.array([edge["code"] for edge in edges]) - places
-    phases = numpy.sort(numpy.mod(places, 1.0))
-    gap = float(numpy.max(numpy.diff(numpy.concatenate((phases, [phases[0] + 1.0])))))
-    spread = float(numpy.max(excess) - numpy.min(excess))
-    if spread > 1.0 + WIDEST_GAP:
-        raise MeasureError(f"codes of one level, less their crossings, spread over {spread:.2f} steps")
-    return (numpy.max(excess) + numpy.min(excess) - 1.0) / 2, gap
+    instants = evaluations[(evaluations > start) & (evaluations < end)] - EVALUATION_LEAD
+    if len(instants) < 2:
+        raise MeasureError(f"fewer than two evaluations in the window at {start:g} s")
+    samples = numpy.interp(instants, time, decision)
+    sign = numpy.sign(samples[0])
+    if sign == 0:
+        raise MeasureError(f"out and ref are equal as the window at {start:g} s starts")
+    flipped = numpy.nonzero(-sign * samples > 0)[0]
+    if not len(flipped):
+        raise MeasureError(f"out never crosses ref in the window at {start:g} s")
+    last, first = flipped[0] - 1, flipped[0]
+    share = samples[last] / (samples[last] - samples[first])
+    return float(instants[last] + share * (instants[first] - instants[last])), sign
 
 
 def measure_table(table):
@@ -123,8 +121,11 @@ def measure_table(table):
     # its mean over one period, at the zero and at each crossing alike.
     column = running_mean(time, table["col"], period)
 
+    # The latch decides on out against ref as each evaluation starts.
+    decision = table["out"] - table["ref"]
+    evaluations = crossings(time, table["clkb"], threshold, -1)
+
     figures = []
-    dithered = 0
     for row, opened in enumerate(frozen):
         # zeroed levels over the clock period before azh opens
         zero_end = opened - ZERO_GUARD
@@ -133,40 +134,30 @@ def measure_table(table):
         difference = (table["ramp"] - ramp_zero) - (column - column_zero)
 
         spans = [(start, end) for start, end in ramps if opened < start < bounds[row]]
-        if not spans or len(spans) % 2:
-            raise MeasureError(f"{len(spans)} ramp windows in row {row + 1}, a signal and a reset"
-                               " level converted equally often expected")
-        edges = [edge_of(table, start, end, clock_edges, threshold, period, column, difference)
-                 for start, end in spans]
-        count = len(edges) // 2
-        signals, resets = edges[:count], edges[count:]
-
-        # first conversion of each level, the counter as it runs
-        signal, reset = signals[0], resets[0]
+        if len(spans) != 2:
+            raise MeasureError(f"{len(spans)} ramp windows in row {row + 1}, a signal and a reset expected")
+        signal, reset = (edge_of(table, start, end, clock_edges, threshold, period, column, difference)
+                         for start, end in spans)
         column_steps = (reset["column"] - signal["column"]) / signal["step"]
         figures += [("code_signal", signal["code"]), ("code_reset", reset["code"]),
                     ("column_steps", column_steps),
                     ("cds_error_steps", reset["code"] - signal["code"] - column_steps)]
         figures += [("lag_ns", (edge["rise"] - edge["cross"]) * 1e9) for edge in (signal, reset)]
 
-        # dithered conversions, quantization averaged out
-        if count > 1:
-            if count < LEAST_DITHER:
-                raise MeasureError(f"row {row + 1} converts each level {count} times,"
-                                   f" at least {LEAST_DITHER} expected")
-            signal_offset, signal_gap = quantization_free(signals, clock_edges, period)
-            reset_offset, reset_gap = quantization_free(resets, clock_edges, period)
-            gap = max(signal_gap, reset_gap)
-            if gap > WIDEST_GAP:
-                raise MeasureError(f"crossings of row {row + 1} leave {gap:.2f} of a clock period"
-                                   " unvisited")
-            # A reset ramp that starts lower than the signal ramp counts more.
-            start_steps = (signal["start_level"] - reset["start_level"]) / signal["step"]
-            figures += [("dither_count", count), ("dither_gap_steps", gap),
-                        ("cds_systematic_steps", reset_offset - signal_offset + start_steps)]
-            dithered += 1
-    if not dithered:
-        raise MeasureError("no row converts its levels dithered")
+        # Quantization removed: each level's preamp crossing of ref, in clock
+        # periods after its ramp crossing, where the counter adds its wait for
+        # the next edge. A reset ramp that starts lower than the signal ramp
+        # counts more.
+        delays = []
+        for edge in (signal, reset):
+            crossed, sign = trip(time, decision, evaluations, edge["start"], edge["end"])
+            edge["sign"] = sign
+            delays.append((crossed - edge["cross"]) / period)
+        if signal["sign"] != reset["sign"]:
+            raise MeasureError(f"out starts on opposite sides of ref in the two windows of row {row + 1}")
+        start_steps = (signal["start_level"] - reset["start_level"]) / signal["step"]
+        figures += [("trip_lag_ns", delay * period * 1e9) for delay in delays]
+        figures.append(("cds_systematic_steps", delays[1] - delays[0] + start_steps))
 
     # latch clock resting high while zeroing and in power-down
     idle = (table["az"] > threshold) | (table["pd"] > threshold)

@@ -2,25 +2,12 @@
 
 import numpy
 
-from meas.conversion import convert, windows
-from meas.waves import MeasureError, crossings, first_crossing, main, read_table, value_at
+from meas.conversion import ZERO_GUARD, edge_of, mean_over, running_mean, trip, windows
+from meas.waves import MeasureError, crossings, main, read_table, value_at
 
 VECTORS = ["clk", "count", "ramp", "col_a", "col_b", "q_a", "q_b", "ready", "az", "azh", "clkb", "pd",
-           "colhigh", "rst", "sample", "supply_power"]
+           "colhigh", "rst", "sample", "supply_power", "out_a", "ref_a", "out_b", "ref_b"]
 COLUMNS = ("a", "b")
-
-# the zero is read over the clock period that ends this long before azh opens
-ZERO_LEAD = 1e-9
-
-
-def frozen_zero(time, value, azh_open, period):
-    """Mean of a level over the clock period before azh freezes the comparator's zero."""
-    start, end = azh_open - ZERO_LEAD - period, azh_open - ZERO_LEAD
-    if start < time[0]:
-        raise MeasureError(f"azh opens at {azh_open:g} s, before a whole period of record")
-    grid = numpy.linspace(start, end, 201)
-    return float(numpy.mean(numpy.interp(grid, time, value)))
-
 
 def reset_in_colhigh(time, colhigh, rst, threshold):
     """Number of colhigh windows during which the pixel reset is high."""
@@ -66,33 +53,32 @@ def measure_table(table):
     if not len(samples[(samples > signal_end) & (samples < second_ready[0])]):
         raise MeasureError("no sample request between the ramps")
 
+    # zeroed levels over the clock period before azh opens, and each column
+    # read as its mean over one period, since the latch kicks it at every edge
+    zero_end = azh_open - ZERO_GUARD
+    ramp_zero = mean_over(time, table["ramp"], zero_end - period, zero_end)
+    evaluations = crossings(time, table["clkb"], threshold, -1)
     figures = []
     for column in COLUMNS:
-        level = table[f"col_{column}"]
-        ramp_zero = frozen_zero(time, table["ramp"], azh_open, period)
-        column_zero = frozen_zero(time, level, azh_open, period)
+        level = running_mean(time, table[f"col_{column}"], period)
+        column_zero = mean_over(time, table[f"col_{column}"], zero_end - period, zero_end)
         difference = (table["ramp"] - ramp_zero) - (level - column_zero)
-        view = {"time": time, "q": table[f"q_{column}"]}
-        edges = []
-        for start, end in ramps:
-            code, rise = convert(view, start, end, clock_edges, threshold)
-            inside = (time > start) & (time < end)
-            cross = first_crossing(time[inside], difference[inside], 0.0, 1)
-            span = (time > start + 2 * period) & (time < cross)
-            if numpy.count_nonzero(span) < 3:
-                raise MeasureError(f"ramp window at {start:g} s crosses column {column} before it has a slope")
-            slope = numpy.polyfit(time[span], table["ramp"][span], 1)[0]
-            if slope <= 0:
-                raise MeasureError(f"ramp window at {start:g} s does not rise")
-            edges.append({"code": code, "rise": rise, "cross": cross,
-                          "column": value_at(time, level, cross), "step": slope * period})
-        signal, reset = edges
+        view = {"time": time, "q": table[f"q_{column}"], "ramp": table["ramp"]}
+        signal, reset = (edge_of(view, start, end, clock_edges, threshold, period, level, difference)
+                         for start, end in ramps)
         column_steps = (reset["column"] - signal["column"]) / signal["step"]
         figures += [("code_signal", signal["code"]), ("code_reset", reset["code"]),
                     ("column_steps", column_steps),
                     ("pair_cds_error_steps", reset["code"] - signal["code"] - column_steps)]
-        figures += [("lag_ns", (edge["rise"] - edge["cross"]) * 1e9) for edge in edges]
+        figures += [("lag_ns", (edge["rise"] - edge["cross"]) * 1e9) for edge in (signal, reset)]
         figures.append(("q_at_ready", int(value_at(time, table[f"q_{column}"], first_ready[0]) > threshold)))
+
+        # quantization removed, as in the single column's conversion bench
+        decision = table[f"out_{column}"] - table[f"ref_{column}"]
+        delays = [(trip(time, decision, evaluations, edge["start"], edge["end"])[0] - edge["cross"]) / period
+                  for edge in (signal, reset)]
+        start_steps = (signal["start_level"] - reset["start_level"]) / signal["step"]
+        figures.append(("pair_systematic_steps", delays[1] - delays[0] + start_steps))
 
     # pixel reset ended before every off phase
     windows_high, overlaps = reset_in_colhigh(time, table["colhigh"], table["rst"], threshold)

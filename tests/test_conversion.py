@@ -35,31 +35,32 @@ def logic(time, spans):
     return level
 
 
-def record(rows=((8.0, 60.0, 1), (5.0, 30.0, 10)), lag=15.37e-9, reset_lag=None, ramp_sign=1.0,
-           drop_mv=0.0, ripple_mv=0.0, drift_mv=0.0, track=False, reset_below_mv=0.0):
-    """Rows of signal and reset conversions, q rising lag after each crossing.
+def record(rows=((8.0, 60.0), (5.0, 30.0)), lag=15.37e-9, reset_lag=None, ramp_sign=1.0,
+           drop_mv=0.0, ripple_mv=0.0, reset_below_mv=0.0, trip_lag=12.0e-9, reset_skew=(0.0, 0.0),
+           out_sign=1.0, ref_ripple_mv=0.0):
+    """Rows of a signal and a reset conversion, q rising lag after each crossing.
 
-    Each row is (signal mV, reset mV, conversions of each level). The k-th
-    conversion of a level starts its ramp k/N of a step lower. The comparator
-    is modelled with its zero frozen at azh opening: drop_mv moves the column
-    between az and azh opening, and ripple_mv is a square step on the column
-    at every clock edge from az opening on, which the comparator does not see. drift_mv moves the
-    column from one conversion of a level to the next, and track moves each
-    ramp's start with it. reset_below_mv starts every reset ramp that much lower.
+    Each row is (signal mV, reset mV). The comparator is modelled with its zero
+    frozen at azh opening: drop_mv moves the column between az and azh opening,
+    and ripple_mv is a square step on the column at every clock edge from az
+    opening on, which the comparator does not see. reset_below_mv starts every
+    reset ramp that much lower. out crosses ref trip_lag after each ramp
+    crossing, and reset_skew later than that in each row's reset window;
+    out_sign sets the side that out starts on, and ref_ripple_mv is a square
+    kick on ref at every clock edge.
     """
     reset_lag = lag if reset_lag is None else reset_lag
     spans = []
     base = 0.0
-    for signal_mv, reset_mv, count in rows:
+    for row, (signal_mv, reset_mv) in enumerate(rows):
         signal_length = (signal_mv + 8.0 + 12.0) * PERIOD
         reset_length = (reset_mv + 8.0 + 12.0) * PERIOD
-        windows = [(base + 0.5e-6 + k * (signal_length + 50e-9), signal_mv + k * drift_mv,
-                    k / count - track * k * drift_mv, lag, signal_length) for k in range(count)]
-        reset_start = windows[-1][0] + signal_length + 0.3e-6
-        windows += [(reset_start + k * (reset_length + 50e-9), reset_mv + k * drift_mv,
-                     k / count - track * k * drift_mv + reset_below_mv, reset_lag, reset_length)
-                    for k in range(count)]
-        end = windows[-1][0] + reset_length + 0.2e-6
+        signal_start = base + 0.5e-6
+        reset_start = signal_start + signal_length + 0.3e-6
+        windows = [(signal_start, signal_mv, 0.0, lag, signal_length, trip_lag),
+                   (reset_start, reset_mv, reset_below_mv, reset_lag, reset_length,
+                    trip_lag + reset_skew[row] * 1e-9)]
+        end = reset_start + reset_length + 0.2e-6
         spans.append((base, windows, reset_start, end))
         base = numpy.ceil(end / 1e-6) * 1e-6
 
@@ -68,6 +69,7 @@ def record(rows=((8.0, 60.0, 1), (5.0, 30.0, 10)), lag=15.37e-9, reset_lag=None,
     ramp = numpy.full_like(time, RAMP)
     col = numpy.full_like(time, COLUMN)
     q = numpy.zeros_like(time)
+    out = numpy.full_like(time, RAMP - out_sign * 0.3)
     az_spans, azh_spans, count_spans, ready_spans = [], [], [], []
     for base, windows, reset_start, end in spans:
         az_open = base + 0.3e-6
@@ -77,25 +79,35 @@ def record(rows=((8.0, 60.0, 1), (5.0, 30.0, 10)), lag=15.37e-9, reset_lag=None,
         ready_spans.append((azh_open + 0.02e-6, end))
         col[between(time, az_open + 0.06e-6, end)] -= drop_mv * 1e-3
         zero = COLUMN - drop_mv * 1e-3
-        for start, level, dither, delay, length in windows:
-            bottom = RAMP - 8e-3 - dither * 1e-3
+        for start, level, below, delay, length, trip_delay in windows:
+            bottom = RAMP - 8e-3 - below * 1e-3
             inside = between(time, start, start + length)
             ramp[inside] = bottom + ramp_sign * SLOPE * (time[inside] - start)
             held = between(time, start - 40e-9, start + length + 50e-9)
             if start < reset_start:
                 held |= between(time, start, reset_start)
             col[held] = zero + level * 1e-3
-            cross = start + (level + 8.0 + dither) * 1e-3 / SLOPE
+            cross = start + (level + 8.0 + below) * 1e-3 / SLOPE
             edge = numpy.clip((time - cross - delay) / (2 * STEP) + 0.5, 0.0, 1.0) * VDD
             q = numpy.where(inside, numpy.maximum(q, edge), q)
+            # the preamp's output, 20 mV a step, crossing ref trip_delay after the ramp
+            swing = numpy.clip(0.02 * (time - cross - trip_delay) / PERIOD, -0.3, 0.3)
+            out[inside] = RAMP + out_sign * swing[inside]
             count_spans.append((start, start + length))
         latching = between(time, az_open, end)
         col[latching] += ripple_mv * 1e-3 * (clk[latching] / VDD - 0.5)
+    # the latch is clocked from az opening, evaluating while clkb is low
+    clkb = numpy.full_like(time, VDD)
+    for base, windows, reset_start, end in spans:
+        latching = between(time, base + 0.3e-6 + PERIOD, end)
+        clkb[latching] = VDD - square(time[latching], 0.525 * PERIOD + 0.2e-9, PERIOD)
+    # kickback on ref while the latch evaluates, gone by the next evaluation
+    ref = RAMP + ref_ripple_mv * 1e-3 * (clkb < VDD / 2)
     return {
         "time": time, "clk": clk, "count": logic(time, count_spans), "ramp": ramp, "col": col,
         "q": q, "ready": logic(time, ready_spans), "az": logic(time, az_spans),
-        "azh": logic(time, azh_spans), "clkb": numpy.full_like(time, VDD),
-        "pd": logic(time, [(spans[0][3], spans[0][3] + 0.1e-6)]),
+        "azh": logic(time, azh_spans), "clkb": clkb,
+        "pd": logic(time, [(spans[0][3], spans[0][3] + 0.1e-6)]), "out": out, "ref": ref,
     }
 
 
@@ -116,7 +128,6 @@ def test_known_codes_and_lags():
     assert figures["code_signal"][0] in (17, 18)
     assert figures["q_at_ready"] == [0, 0]
     assert figures["clkb_idle_falls"] == [0]
-    assert figures["dither_count"] == [10]
 
 
 def test_negative_lag_is_reported_as_negative():
@@ -125,8 +136,8 @@ def test_negative_lag_is_reported_as_negative():
 
 
 def test_unequal_rows_in_both_orders():
-    forward = figures_of(record(rows=((8.0, 60.0, 5), (8.0, 140.0, 1))))
-    backward = figures_of(record(rows=((8.0, 140.0, 1), (8.0, 60.0, 5))))
+    forward = figures_of(record(rows=((8.0, 60.0), (8.0, 140.0))))
+    backward = figures_of(record(rows=((8.0, 140.0), (8.0, 60.0))))
     assert forward["column_steps"] == pytest.approx([52.0, 132.0], abs=0.01)
     assert forward["column_steps"] == pytest.approx(backward["column_steps"][::-1], abs=0.01)
 
@@ -161,63 +172,57 @@ def test_clock_step_on_the_column_is_averaged_out(ripple_mv):
 
 
 @pytest.mark.parametrize("skew_ns, expected", [(3.0, 0.3), (-3.0, -0.3), (6.0, 0.6), (0.0, 0.0)])
-def test_systematic_error_through_the_dither(skew_ns, expected):
-    print(f"checking a reset edge {skew_ns:+} ns behind the signal edge")
-    figures = figures_of(record(reset_lag=15.37e-9 + skew_ns * 1e-9))
-    # ten equal ramp offsets leave under 0.1 steps of quantization
-    assert figures["cds_systematic_steps"] == pytest.approx([expected], abs=0.1)
+def test_systematic_error_from_the_preamp_crossing(skew_ns, expected):
+    print(f"checking out crossing ref {skew_ns:+} ns later in the reset window")
+    figures = figures_of(record(reset_skew=(skew_ns, skew_ns)))
+    assert figures["cds_systematic_steps"] == pytest.approx([expected] * 2, abs=0.02)
+    assert figures["trip_lag_ns"][:2] == pytest.approx([12.0, 12.0 + skew_ns], abs=0.2)
 
 
 def test_lower_reset_ramp_counts_as_error():
     print("checking reset ramps that start 0.3 steps below the signal ramps")
     figures = figures_of(record(reset_below_mv=0.3))
-    assert figures["cds_systematic_steps"] == pytest.approx([0.3], abs=0.1)
+    assert figures["cds_systematic_steps"] == pytest.approx([0.3, 0.3], abs=0.02)
 
 
-def test_systematic_error_in_both_orders():
-    first = figures_of(record(rows=((5.0, 30.0, 10), (8.0, 60.0, 1)), reset_lag=18.37e-9))
-    second = figures_of(record(rows=((8.0, 60.0, 1), (5.0, 30.0, 10)), reset_lag=18.37e-9))
-    assert first["cds_systematic_steps"] == pytest.approx([0.3], abs=0.1)
-    assert second["cds_systematic_steps"] == pytest.approx(first["cds_systematic_steps"], abs=0.01)
+@pytest.mark.parametrize("skews", [(4.0, -2.0), (-2.0, 4.0)])
+def test_unequal_systematic_errors_in_both_orders(skews):
+    figures = figures_of(record(reset_skew=skews))
+    assert figures["cds_systematic_steps"] == pytest.approx([skews[0] / 10, skews[1] / 10], abs=0.02)
 
 
-def test_first_conversion_alone_keeps_its_quantization():
-    print("checking that the counter's own figure still carries a whole step")
-    figures = figures_of(record(rows=((8.0, 60.0, 1), (5.0, 30.0, 10)), reset_lag=18.37e-9))
-    assert figures["cds_systematic_steps"] == pytest.approx([0.3], abs=0.1)
-    assert abs(figures["cds_error_steps"][1] - 0.3) > 0.25
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_out_of_either_polarity(sign):
+    figures = figures_of(record(out_sign=sign, reset_skew=(5.0, 5.0)))
+    assert figures["cds_systematic_steps"] == pytest.approx([0.5, 0.5], abs=0.02)
 
 
-def test_crossings_bunched_by_a_drifting_column_fail():
-    print("checking a column that falls 1.05 steps between dithered conversions")
-    # the crossings then move on by 0.05 of a period each, covering under half of it
-    with pytest.raises(MeasureError, match="unvisited"):
-        conversion.measure_table(record(drift_mv=-1.05))
+def test_kick_on_ref_while_the_latch_evaluates_is_not_read():
+    print("checking a 20 mV kick on ref while the latch evaluates, a step of the preamp's output")
+    figures = figures_of(record(ref_ripple_mv=20.0, reset_skew=(3.0, 3.0)))
+    assert figures["cds_systematic_steps"] == pytest.approx([0.3, 0.3], abs=0.05)
 
 
-def test_ramp_that_follows_a_drifting_column_recovers_the_error():
-    figures = figures_of(record(drift_mv=-1.05, track=True, reset_lag=18.37e-9))
-    assert figures["cds_systematic_steps"] == pytest.approx([0.3], abs=0.1)
-    assert figures["dither_gap_steps"] == pytest.approx([0.1], abs=0.01)
+def test_first_conversion_keeps_its_quantization():
+    print("checking that the counter's own figure still carries its quantization")
+    figures = figures_of(record(reset_lag=18.37e-9, reset_skew=(3.0, 3.0)))
+    assert figures["cds_systematic_steps"] == pytest.approx([0.3, 0.3], abs=0.02)
+    assert any(abs(error - 0.3) > 0.25 for error in figures["cds_error_steps"])
 
 
-def test_window_on_another_clock_phase_fails():
+def test_out_starting_on_opposite_sides_fails():
     table = record()
-    # the third signal window of row two opens 3 ns late
-    start = 3e-6 + 0.5e-6 + 2 * ((5.0 + 20.0) * PERIOD + 50e-9)
-    table["count"][between(table["time"], start, start + 3e-9)] = 0.0
-    with pytest.raises(MeasureError, match="phases of the clock"):
+    reset = (table["time"] > 1.0e-6) & (table["time"] < 1.95e-6)
+    table["out"][reset] = 2 * RAMP - table["out"][reset]
+    with pytest.raises(MeasureError, match="opposite sides"):
         conversion.measure_table(table)
 
 
-def test_too_few_dithered_conversions_fail():
-    with pytest.raises(MeasureError, match="at least"):
-        conversion.measure_table(record(rows=((5.0, 30.0, 3), (8.0, 60.0, 1))))
-
-
-def test_no_dithered_row_fails():
-    with pytest.raises(MeasureError, match="dithered"):
-        conversion.measure_table(record(rows=((5.0, 30.0, 1), (8.0, 60.0, 1))))
+def test_out_that_never_crosses_ref_fails():
+    table = record()
+    table["out"][:] = RAMP - 0.3
+    with pytest.raises(MeasureError):
+        conversion.measure_table(table)
 
 
 def test_ramp_before_the_zero_is_frozen_fails():
@@ -256,7 +261,7 @@ def test_wrong_code_shows_as_error():
 def test_clock_falling_during_zeroing_is_counted():
     table = record()
     spans = [(0.15e-6 + k * PERIOD, 0.15e-6 + k * PERIOD + PERIOD / 2) for k in range(3)]
-    table["clkb"] = VDD - logic(table["time"], spans)
+    table["clkb"] = numpy.minimum(table["clkb"], VDD - logic(table["time"], spans))
     assert figures_of(table)["clkb_idle_falls"] == [3]
 
 
@@ -274,10 +279,10 @@ def test_q_that_never_rises_fails():
 
 def test_level_converted_once_less_fails():
     table = record()
-    # drop the last reset conversion of row two
+    # drop the reset conversion of row two
     last = numpy.nonzero(table["count"] > 0.9)[0][-1]
-    table["count"][last - 1000:last + 1] = 0.0
-    with pytest.raises(MeasureError, match="equally often"):
+    table["count"][last - 500:last + 1] = 0.0
+    with pytest.raises(MeasureError, match="a signal and a reset"):
         conversion.measure_table(table)
 
 

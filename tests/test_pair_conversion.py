@@ -48,12 +48,20 @@ def row_case(signal_mv=(8.0, 5.0), reset_mv=(230.0, 6.3), lag=(15e-9, 25e-9), co
             q[(time >= cross + delay) & (time < end)] = VDD
         table[f"col_{column}"] = col
         table[f"q_{column}"] = q
+        # the preamp's output, 20 mV a step, crossing ref 12 ns after each ramp crossing
+        out = numpy.full_like(time, 0.3)
+        for (start, end), level in zip(windows, (signal_mv[index], reset_mv[index])):
+            cross = start + (level + 8.0) * 1e-3 / slope
+            inside = (time >= start) & (time < end)
+            out[inside] = 0.6 + numpy.clip(0.02 * (time[inside] - cross - 12e-9) / PERIOD, -0.3, 0.3)
+        table[f"out_{column}"] = out
+        table[f"ref_{column}"] = numpy.full_like(time, 0.6)
     table.update({
         "count": logic(time, windows),
         "ready": logic(time, [(0.52e-6, 1.2e-6), (2.45e-6, 5.4e-6)]),
         "az": logic(time, [(0.1e-6, 0.38e-6)]),
         "azh": logic(time, [(0.1e-6, azh_open)]),
-        "clkb": numpy.full_like(time, VDD),
+        "clkb": VDD - square(time, 0.7 * PERIOD, PERIOD),
         "pd": logic(time, [(0, 0.05e-6)]),
         "colhigh": logic(time, [(0.05e-6, 0.09e-6), (1.95e-6, 2.2e-6)]),
         "rst": logic(time, reset_spans),
@@ -81,6 +89,7 @@ def test_known_codes_errors_and_power():
     assert figures["rst_high_in_colhigh"] == [0]
     assert figures["colhigh_windows"] == [2]
     assert figures["q_at_ready"] == [0, 0]
+    assert figures["pair_systematic_steps"] == pytest.approx([0.0, 0.0], abs=0.02)
 
 
 @pytest.mark.parametrize("signal_lag, reset_lag, sign", [(10e-9, 32e-9, 1), (32e-9, 10e-9, -1)])
@@ -98,12 +107,17 @@ def test_zero_is_taken_at_azh_opening():
     assert dropped["lag_ns"] == pytest.approx(steady["lag_ns"], abs=0.01)
 
 
-def test_zero_is_averaged_over_a_period():
-    time = numpy.arange(0, 1e-6, 0.1e-9)
-    # a column that steps 0.5 mV for half of each period averages to 0.25 mV up
-    level = 0.45 + 0.5e-3 * (numpy.mod(time, PERIOD) < PERIOD / 2)
-    zero = pair_conversion.frozen_zero(time, level, 0.5e-6, PERIOD)
-    assert zero == pytest.approx(0.45025, abs=2e-5)
+@pytest.mark.parametrize("ripple_mv", [0.5, -0.5])
+def test_clock_step_on_the_columns_is_averaged_out(ripple_mv):
+    print(f"checking a {ripple_mv:+} mV step on both columns at every clock edge")
+    steady = figures_of(row_case())
+    table = row_case()
+    for column in ("a", "b"):
+        table[f"col_{column}"] = table[f"col_{column}"] + ripple_mv * 1e-3 * (table["clk"] / VDD - 0.5)
+    figures = figures_of(table)
+    # a column read at one point would be 0.25 mV off, a quarter step
+    assert figures["column_steps"] == pytest.approx(steady["column_steps"], abs=0.05)
+    assert figures["lag_ns"] == pytest.approx(steady["lag_ns"], abs=0.5)
 
 
 def test_reset_during_an_off_phase_is_counted():

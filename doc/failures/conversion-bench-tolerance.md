@@ -27,4 +27,4 @@ The deck sets abstol 1e-14 with its reltol of 1e-4, as the offset bench does. Th
 | ss | 11/181, 11/49 | 11/181, 11/49 | +0.673, +0.748 | +0.650, +0.745 | 29.6, 36.0, 26.8, 33.6 |
 | ff | 10/250, 10/65 | 10/251, 10/65 | -0.289, -0.277 | +0.672, -0.259 | 15.6, 22.2, 15.6, 13.1 |
 
-The first row's reset at ff crosses near a clock edge, so a tenth of a nanosecond decides its code. With the tighter tolerance the reset code is 251 and its lag 22.2 ns, against 250 and 12.8 ns, a whole step. The bench now also converts each level of its second row seven times with a dithered ramp (`function_systematic`), which the datasheet describes. It takes 650 to 656 s of CPU a corner, three runs at once.
+The first row's reset at ff crosses near a clock edge, so a tenth of a nanosecond decides its code. With the tighter tolerance the reset code is 251 and its lag 22.2 ns, against 250 and 12.8 ns, a whole step.
