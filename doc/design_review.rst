@@ -293,3 +293,119 @@ that the README names shows.
        (0.35 tt, 0.38 ff) against 1 mV, with little margin. At the crossing
        ff, 1.98 V, 105 C with high passives it reads 1.66 mV and stays
        pending (doc/failures/wakeup-column-kick.md).
+   * - R18
+     - Two cycles of the 0.42/0.5 um discharge move a 2.85 pF column only
+       0.4 to 0.7 V at tt from vdd, where the pull-up leaves it, so at az
+       opening the column is still high and the signal code clips at 0.
+     - high
+     - The pair's sequencer runs its own discharge count, 14 cycles, in both
+       preparations and both modes, which takes the column from vdd to the
+       lowest level that the follower lets it reach at ss, 1.62 V, -40 C
+       (sizing/column_discharge_vdd.sp). az, azh and ready move with it, so
+       the on-time after the discharge stays 68 cycles.
+     - ``pair_wakeup``, ``pair_wakeup_column`` and ``pair_function`` at every
+       corner, ``gate_excursion_low``. @R18@
+   * - R19
+     - The follower's Vgs cannot go below about 0 V while the pull-up holds
+       the column, and its current stops at select, so a Vgs limit of -0.1 V
+       and a 1 nA current limit judge nothing.
+     - high
+     - The row holds the follower's Vgs minus its own threshold, read from
+       the device with the body effect of the lifted source, at most -0.3 V,
+       over the second half of each off phase, dark pixels.
+     - ``follower_off`` at every corner. @R19@
+   * - R20
+     - Traps slower than the off phase keep part of their state, so the two
+       samples' histories differ, and a flicker check against the spectrum
+       that scaled it cannot fail.
+     - high
+     - Each trap follows the follower's bias through the whole row, and the
+       model is held against a transient of the transistors driven by the
+       traps' seeded series.
+     - ``model_flicker``, written in ``signoff/dryreset_pair.toml`` ahead of
+       its bench, stands on the pending list until the flicker model is
+       built. Not built in this revision.
+   * - R21
+     - Switched mode added 1.5 us before the reset crossing, and fd's leakage
+       at ff read about -5 steps as a mode difference; a sample request
+       during the pixel reset drops the reset code unseen.
+     - high
+     - A sample request runs the same preparation in plain mode with colhigh
+       held low. The pixel reset must end before sample rises, a timing
+       requirement of the datasheet.
+     - ``switched_agreement`` (both modes in one run, latch idle),
+       ``bias_history`` (the sequencer at the pair's counts) and
+       ``reset_before_sample`` in the conversion bench. @R21@
+   * - R22
+     - Views existed for leaves and whole circuits that nobody places.
+     - medium
+     - The readouts are drawn with a LEF and symbols.
+     - Not built in this revision; the drawn leaves and the readouts' views
+       stand on the pending list.
+   * - S11
+     - The conversion bench took its zero half a period before az opens,
+       120 ns before azh freezes the comparator's zero, so the lags at ss
+       read 41.5 and 40.9 ns instead of about 30 ns.
+     - medium
+     - The zero is the mean of the column and the ramp over the clock period
+       that ends 1 ns before azh opens, and the column is read as its
+       one-period mean at each crossing (doc/failures/conversion-zero-reference.md).
+     - ``edges_typical``, ``function_typical`` and ``function``. @S11@
+   * - S12
+     - At the default abstol of 1 pA the function row at ff read -0.99 steps
+       and 0.01 steps at 1e-14, a reset code apart. The row's figure is also
+       nearly all quantization.
+     - medium
+     - The bench runs at abstol 1e-14, and the project's row
+       ``function_systematic`` gives the double-sampled error with the
+       quantization removed (doc/failures/conversion-bench-tolerance.md,
+       doc/failures/conversion-systematic-measure.md).
+     - ``function`` and ``function_systematic`` at every corner. @S12@
+   * - S13
+     - ``wakeup_column`` read the column 1 ns before az opens with a pixel at
+       the bottom of the swing, while the zero is frozen at azh opening.
+     - medium
+     - The column is judged 1 ns before azh opens, with two macros on one
+       bench, one pixel at the bottom of the swing and one at mid-swing.
+     - ``wakeup_column``. @S13@
+   * - S14
+     - The held tail stepped with the az and azh edges, +1.5%, +0.9% and
+       +1.7% while the ramps were compared, because the extracted core
+       coupled az, azhb, settle, settleb and pdb onto vhold.
+     - medium
+     - vhold is screened from the switch lines by a vdd plate and wire in
+       layout/comparator.py, and the row reads the held tail while the ramps
+       are compared (doc/failures/extracted-vhold-coupling.md).
+     - ``wakeup_tail_hold``. @S14@
+   * - S15
+     - The standby bench never reset its pixel; a row ends with the pixel
+       reset and its column floating up on the follower.
+     - medium
+     - The bench runs a short row with the pixel reset and averages the
+       second microsecond of power-down (doc/failures/standby-row-end.md).
+     - ``standby`` at ff. @S15@
+   * - S16
+     - A shared bias at the single column's current pulled two held tails
+       from vdd too slowly: the tail was frozen 59.8% low at ss.
+     - high
+     - ``bias_pair`` runs twice the core current at the same current
+       density, with an lvt start-up kick for the cold start
+       (doc/failures/pair-shared-bias-slew.md).
+     - ``pair_tail_hold`` and ``pair_bias_startup`` at every corner. @S16@
+   * - S17
+     - A pfet pull-up to vdd lifted a bright column's gate 0.215 V above vdd
+       at ss, and a floating column drew 215 nA from the pair 1 us into
+       power-down.
+     - high
+     - An nfet lift stops a threshold below vdd, and a pfet park switch holds
+       the columns at vdd in power-down (doc/failures/pair-lift-and-park.md).
+     - ``gate_excursion_high`` and ``pair_standby``. @S17@
+   * - S18
+     - A pixel released in power-down read 150 mV of signal while dark, and a
+       soft reset that started above the reset drain ended 9 mV above one
+       that started below it.
+     - medium
+     - The pair's benches release the pixels while the followers carry their
+       row current, after a reset as long as the row's own
+       (doc/failures/pair-dark-release.md).
+     - ``pair_function`` with column b dark. @S18@

@@ -123,3 +123,49 @@ The plot is the typical conversion of the sign-off run of commit 49cf815, drawn 
 For a 100 mV signal, the code's sigma is within 1% of what the inputs predict. The expected sigma is that of two independent levels, each with its reset noise, its comparator noise and one code's quantization. At ss the model's reset noise rose from 557.2 to 576.6 uV on fd with the split at the follower's pole, and the sigma from 0.843 to 0.863 steps. doc/cds_histograms.md gives the inputs, the runs they came from and what the model leaves out.
 
 ![CDS codes at each corner](cds_histograms.png)
+
+## Pair of columns
+
+dryreset_pair holds two columns that share one bias, for an imager whose pixels share their row lines in pairs. What you place under the array is `readout_pair`: two column loads, two comparator cores, one bias at twice the single column's core current, and the kit drivers sized for two loads. `dryreset_pair` adds two pixels and two 2 pF column lines, and the benches include it. The pair can run each row in switched mode, in which each pixel's follower is turned off before each of the two samples, so that the follower's slow traps start each sample from the same state (The Effect of Switched Biasing on 1/f Noise in CMOS Imager Front-Ends, Sections III and IV).
+
+```
+ rst sel (row lines, shared)            ramp, clk (shared)
+   |   |                                  |
+ [pixel3t a]--col_a--+--[readout_pair: column_load a, comparator a]--qout_a
+ [pixel3t b]--col_b--+--[              column_load b, comparator b]--qout_b
+                     |   [bias_pair, one for both; kit drivers]
+ [sequencer]--pd settle discharge colhigh az azh latch_en ready
+   enable mode sample
+```
+
+### Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| col_a, col_b | analog | Column lines of the two pixels (readout_pair) |
+| vrst, rst, sel | supply, input, input | Reset drain and row lines, shared by both pixels (dryreset_pair) |
+| fd_a, fd_b | analog | Photodiode nodes (dryreset_pair) |
+| ramp | analog input | Global ramp, 0.1 mV/ns, through its 1 kOhm source; it drives two 826 fF input capacitors |
+| clk | input | 100 MHz clock |
+| pd_in, settle_in, discharge_in, colhigh_in, az_in, azh_in, latch_en | input | Sequencer outputs |
+| qout_a, qout_b | output | Decisions, high once the ramp has crossed each column |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+### Column lift and park
+
+Each column load of the pair has two devices that the single column ties off. The lift, an nfet_01v8_lvt of 1/0.5 um from vdd, holds the column a threshold below vdd while colhigh is high, which lifts the follower's source above its gate and turns the follower off. The park switch, a pfet_01v8 of 1/0.5 um, holds the column at vdd while pd is high, so that neither the follower nor the lift draws current in power-down. The discharge switch is the single column's 0.42/0.5 um device, and the pair's sequencer pulses it for 14 cycles instead of 2, which brings the column from vdd to the lowest level that the follower lets it reach at ss, 1.62 V, -40 C (sizing/column_discharge_vdd.sp: below 0.15 V after 66 ns).
+
+### Operation in switched mode
+
+mode is taken while pd is high and holds for the whole row. The pair's sequencer is the single column's with the counts of the pair: 80 cycles of bias settling, 14 cycles of discharge, az opening at cycle 148, azh at 160 and ready at 162 (1.62 us).
+
+1. A row starts when enable rises. In switched mode colhigh is high from pd's release to cycle 80, so each follower is off while the bias settles.
+2. The discharge runs from cycle 80 to 94, with az and azh closed, and the followers bring the columns up from below. az opens at cycle 148, azh at 160, and ready rises at 162, after the first evaluation.
+3. The first ramp converts the signal levels. The pixels are then reset, and the columns rise to their reset levels.
+4. A rising edge of sample while ready is high drops ready and runs the second preparation: colhigh for 80 cycles, the discharge for 14 cycles and 68 cycles of on-time, the same counts as before the first ready. az, azh and settle stay open, so the zero stored in step 2 is kept. ready then rises again, and the second ramp converts the reset levels.
+
+A sample edge while ready is low is ignored. In plain mode (mode low) the same sample request runs the same preparation with colhigh held low, so a plain row and a switched row have the same timing and differ only in the followers' off phases. The single column never raises sample and runs its own counts.
+
+### Timing requirement
+
+The pixel reset must have ended before sample rises. fd keeps its charge once the reset opens, and part of it sits on the follower's gate, so a pixel released while its follower is off drops by the follower's bootstrap when its source comes back, and reads a large false signal. The conversion bench counts the colhigh windows during which rst is high (`reset_before_sample`, 0 in every run), and releases rst 43 ns before sample rises. A case with the reset over the off phase was not simulated.

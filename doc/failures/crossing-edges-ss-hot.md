@@ -10,17 +10,18 @@ The 6 ns by which the conversion's latest edge stood above the delay bench's wor
 
 ## Runs
 
-`signoff sim signoff/dryreset.toml conversion --corner ss --at temp=105` on the extracted core at commit cad48cc, with the repaired zero, abstol 1e-14 and the dithered second row:
+`signoff sim signoff/dryreset.toml conversion --corner ss --at temp=105` on the extracted core at commit cad48cc, with the repaired zero and abstol 1e-14, read the latest edge at 34.3 ns, and the same record with the zero read before az opens at 40.05 and 41.40 ns in the first row.
+
+The crossing was run again with `signoff sim sizing/crossings.toml conversion --corner ss --at temp=105` on the layout with vhold screened and the bench that measures `function_systematic` from the latch's input (commit 3c50ae0):
 
 | Figure | Row 1 | Row 2 |
 |---|---|---|
-| `lag_ns`, signal and reset | 29.5, 34.3 ns | 26.5, 27.7 ns |
-| `lag_ns` of the same record with the zero read before az opens | 40.05, 41.40 ns | 23.4, 26.0 ns |
 | codes, signal and reset | 11, 213 | 11, 60 |
-| `cds_error_steps` | +0.486 | +0.127 |
+| `cds_error_steps` | +0.562 | +0.161 |
+| `cds_systematic_steps` | +0.242 | +0.064 |
 
-`cds_systematic_steps` reads -0.115 steps, with 0.22 of a clock period between the dithered crossings' phases at most. `clkb_idle_falls` and `q_at_ready` read 0.
+The four latched edges fall 26.2 to 34.6 ns after their crossings. `clkb_idle_falls` and `q_at_ready` read 0.
 
 ## State
 
-The latest edge at this crossing is 34.3 ns, within the 40 ns bound and 0.2 ns above `delay_slow_hot`. The case no longer needs its entry on the pending list once the crossings are rerun with this bench.
+The latest edge at this crossing is 34.6 ns, within the 40 ns bound, and the case is off the pending list.

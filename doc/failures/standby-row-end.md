@@ -22,6 +22,6 @@ The same deck run by hand to 20 us after the short row with the pixel at its res
 
 ## Fix
 
-The bench now runs a short row (enable from 0.1 to 0.85 us, ended before the discharge pulse) with the pixel reset and released at 0.5 us and select on, then asserts pd with the clock running and averages 100 clock periods from 1.005 us. That is the worst state found, and it reads 296 nA at ff, so `standby` misses by 96 nA. The bench is still about 15 s a run.
+The bench now runs a short row (enable from 0.1 to 0.85 us, ended before the discharge pulse) with the pixel reset and released at 0.5 us and select on, then asserts pd with the clock running. That is the worst state found. It averages 100 clock periods over the second microsecond of power-down, from 1.855 to 2.855 us, as the plan's bench does for its own start ("averaged over whole periods after 1 us"), and reads 108.0 nA at ff (`signoff sim signoff/dryreset.toml standby --corner ff`, extracted core). Over the first microsecond after pd, from 1.005 us, the same row reads 296 nA, and the bench's comment gives that figure. The bench is still about 15 s a run.
 
-The current is the column's own charge and falls off with the time since the row ended. It is not a leak in the comparator or the bias. The levers lie outside the comparator, in the pixel's select during power-down or in the column's level when pd is asserted, and none was tried in this revision.
+The current is the column's own charge and falls off with the time since the row ended. It is not a leak in the comparator or the bias. The single column's column load has no way to stop it, and it was left as it is. The pair's column loads park their columns at vdd with a pfet while pd is high, where the follower draws nothing, and the pair reads about 32 nA in the same window (doc/failures/pair-lift-and-park.md).
