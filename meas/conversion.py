@@ -94,13 +94,36 @@ def trip(time, decision, evaluations, start, end):
     return float(instants[last] + share * (instants[first] - instants[last])), sign
 
 
-def measure_table(table):
-    time = table["time"]
+def clock(table):
+    """Logic threshold, rising clock edges and clock period of a record."""
     threshold = 0.5 * float(numpy.max(table["clk"]))
-    clock_edges = crossings(time, table["clk"], threshold, 1)
+    clock_edges = crossings(table["time"], table["clk"], threshold, 1)
     if len(clock_edges) < 3:
         raise MeasureError("fewer than three clock edges")
-    period = float(numpy.median(numpy.diff(clock_edges)))
+    return threshold, clock_edges, float(numpy.median(numpy.diff(clock_edges)))
+
+
+def systematic_steps(time, decision, evaluations, signal, reset, period):
+    """Reset conversion's lag less the signal conversion's, in clock periods, with the quantization removed.
+
+    Each lag runs from the ramp's crossing to the latch's input changing sign.
+    A reset ramp that starts lower than the signal ramp counts more.
+    """
+    delays, signs = [], []
+    for edge in (signal, reset):
+        crossed, sign = trip(time, decision, evaluations, edge["start"], edge["end"])
+        delays.append((crossed - edge["cross"]) / period)
+        signs.append(sign)
+    if signs[0] != signs[1]:
+        raise MeasureError(f"out starts on opposite sides of ref in the windows at {signal['start']:g}"
+                           f" and {reset['start']:g} s")
+    start_steps = (signal["start_level"] - reset["start_level"]) / signal["step"]
+    return delays, delays[1] - delays[0] + start_steps
+
+
+def measure_table(table):
+    time = table["time"]
+    threshold, clock_edges, period = clock(table)
 
     az_opens = crossings(time, table["az"], threshold, -1)
     frozen = crossings(time, table["azh"], threshold, -1)
@@ -144,20 +167,10 @@ def measure_table(table):
                     ("cds_error_steps", reset["code"] - signal["code"] - column_steps)]
         figures += [("lag_ns", (edge["rise"] - edge["cross"]) * 1e9) for edge in (signal, reset)]
 
-        # Quantization removed: each level's preamp crossing of ref, in clock
-        # periods after its ramp crossing, where the counter adds its wait for
-        # the next edge. A reset ramp that starts lower than the signal ramp
-        # counts more.
-        delays = []
-        for edge in (signal, reset):
-            crossed, sign = trip(time, decision, evaluations, edge["start"], edge["end"])
-            edge["sign"] = sign
-            delays.append((crossed - edge["cross"]) / period)
-        if signal["sign"] != reset["sign"]:
-            raise MeasureError(f"out starts on opposite sides of ref in the two windows of row {row + 1}")
-        start_steps = (signal["start_level"] - reset["start_level"]) / signal["step"]
+        # quantization removed, from the latch's input at each evaluation
+        delays, systematic = systematic_steps(time, decision, evaluations, signal, reset, period)
         figures += [("trip_lag_ns", delay * period * 1e9) for delay in delays]
-        figures.append(("cds_systematic_steps", delays[1] - delays[0] + start_steps))
+        figures.append(("cds_systematic_steps", systematic))
 
     # latch clock resting high while zeroing and in power-down
     idle = (table["az"] > threshold) | (table["pd"] > threshold)

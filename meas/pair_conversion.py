@@ -2,7 +2,7 @@
 
 import numpy
 
-from meas.conversion import ZERO_GUARD, edge_of, mean_over, running_mean, trip, windows
+from meas.conversion import ZERO_GUARD, clock, edge_of, mean_over, running_mean, systematic_steps, windows
 from meas.waves import MeasureError, crossings, main, read_table, value_at
 
 VECTORS = ["clk", "count", "ramp", "col_a", "col_b", "q_a", "q_b", "ready", "az", "azh", "clkb", "pd",
@@ -25,11 +25,7 @@ def reset_in_colhigh(time, colhigh, rst, threshold):
 
 def measure_table(table):
     time = table["time"]
-    threshold = 0.5 * float(numpy.max(table["clk"]))
-    clock_edges = crossings(time, table["clk"], threshold, 1)
-    if len(clock_edges) < 3:
-        raise MeasureError("fewer than three clock edges")
-    period = float(numpy.median(numpy.diff(clock_edges)))
+    threshold, clock_edges, period = clock(table)
 
     ramps = windows(time, table["count"], threshold)
     if len(ramps) != 2:
@@ -75,10 +71,8 @@ def measure_table(table):
 
         # quantization removed, as in the single column's conversion bench
         decision = table[f"out_{column}"] - table[f"ref_{column}"]
-        delays = [(trip(time, decision, evaluations, edge["start"], edge["end"])[0] - edge["cross"]) / period
-                  for edge in (signal, reset)]
-        start_steps = (signal["start_level"] - reset["start_level"]) / signal["step"]
-        figures.append(("pair_systematic_steps", delays[1] - delays[0] + start_steps))
+        _, systematic = systematic_steps(time, decision, evaluations, signal, reset, period)
+        figures.append(("pair_systematic_steps", systematic))
 
     # pixel reset ended before every off phase
     windows_high, overlaps = reset_in_colhigh(time, table["colhigh"], table["rst"], threshold)
