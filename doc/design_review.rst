@@ -301,7 +301,7 @@ that the README names shows.
      - The pair's sequencer runs its own discharge count, 14 cycles, in both
        preparations and both modes, which takes the column from vdd to the
        lowest level that the follower lets it reach at ss, 1.62 V, -40 C
-       (sizing/column_discharge_vdd.sp). az, azh and ready move with it, so
+       (sizing/column_discharge_lift.sp). az, azh and ready move with it, so
        the on-time after the discharge stays 68 cycles.
      - ``pair_wakeup``, ``pair_wakeup_column`` and ``pair_function`` at every
        corner, ``gate_excursion_low``. @R18@

@@ -1,4 +1,4 @@
-* Column discharge from vdd in switched mode
+* Column discharge from the lift in switched mode
 .include ../../../../ip/bias.spice
 .include ../../../../ip/column_load.spice
 .include ../../../../ip/pixel3t.spice
@@ -17,7 +17,7 @@ vfd fd 0 {fdlow}
 xpixel vrst rst fd sel col vdd 0 pixel3t
 ccol col 0 2.85p
 
-* pull-up for 800 ns, then a long discharge pulse
+* lift for 800 ns, then a long discharge pulse
 vlift lift 0 pwl(0 {supply} 800n {supply} 800.1n 0)
 vdis discharge 0 pwl(0 0 800n 0 800.1n {supply} 1000n {supply} 1000.1n 0)
 

@@ -31,13 +31,15 @@ When enable falls, the sequencer drops latch_en and ready and asserts pd. In pow
 | Block | File | Devices |
 |---|---|---|
 | pixel3t | ip/pixel3t.spice | nfet_01v8_lvt reset 0.42/0.15, follower 8/0.15, select 2/0.15 um |
-| column_load | ip/column_load.spice | three cascoded nfet_01v8_lvt sink stacks, 1.5 uA at tt, and a 0.42/0.5 um discharge switch |
+| column_load | ip/column_load.spice | three cascoded nfet_01v8_lvt sink stacks, 1.5 uA at tt, a 0.42/0.5 um discharge switch, and for the pair an nfet_01v8_lvt 1/0.5 um lift and a pfet_01v8 1/0.5 um park switch, which the single column ties off |
 | bias | ip/bias.spice | beta multiplier with res_high_po, start-up device, power-down clamps |
+| bias_pair | ip/bias_pair.spice | the pair's bias: the same beta multiplier with its core doubled (two mirror units a side, 2 to 16 nfets, half the resistor) and an lvt start-up kick |
 | comparator | ip/comparator.spice, layout/comparator.py | 826 fF cap_mim_m3_1 input capacitors of eight 7 x 7 um units with their top plates on the gates, 0.84/0.5 um auto-zero switches, tail-bias hold (settle transmission gate and 310 fF), Chold of two 12.7 fF units, a 310 fF hold capacitor for the tail bias; out carries no Cout, since its own drain and wiring capacitance balances Chold |
 | preamp | ip/preamp.spice | pfet_01v8_lvt pair 36/1.2 um, nfet_01v8_lvt mirror 12/2 um, tail of ten pfet_01v8 2/1 um units |
 | strongarm | ip/strongarm.spice | pfet_01v8_lvt input StrongARM (input pair 2/0.35 um, cross-coupled pfets 2/0.35 um, cross-coupled nfet_01v8 2/0.3 um), equal inverter buffers on both outputs, SR output |
 | dryreset | ip/dryreset.spice | top level with the kit's drivers and the nand2 latch clock |
-| sequencer | rtl/sequencer.sv | cycle counter, one falling-edge flop for latch_en |
+| sequencer | rtl/sequencer.sv | cycle counter, one falling-edge flop for latch_en, the mode register and the second preparation for the pair |
+| readout_pair, dryreset_pair | ip/readout_pair.spice, ip/dryreset_pair.spice | the pair's readout with its kit drivers, and the pair's top level with two pixels and column lines |
 
 ## Comparator core layout
 
@@ -153,7 +155,7 @@ dryreset_pair holds two columns that share one bias, for an imager whose pixels 
 
 ### Column lift and park
 
-Each column load of the pair has two devices that the single column ties off. The lift, an nfet_01v8_lvt of 1/0.5 um from vdd, holds the column a threshold below vdd while colhigh is high, which lifts the follower's source above its gate and turns the follower off. The park switch, a pfet_01v8 of 1/0.5 um, holds the column at vdd while pd is high, so that neither the follower nor the lift draws current in power-down. The discharge switch is the single column's 0.42/0.5 um device, and the pair's sequencer pulses it for 14 cycles instead of 2, which brings the column from vdd to the lowest level that the follower lets it reach at ss, 1.62 V, -40 C (sizing/column_discharge_vdd.sp: below 0.15 V after 66 ns).
+Each column load of the pair has two devices that the single column ties off. The lift, an nfet_01v8_lvt of 1/0.5 um from vdd, holds the column a threshold below vdd while colhigh is high, which lifts the follower's source above its gate and turns the follower off. The park switch, a pfet_01v8 of 1/0.5 um, holds the column at vdd while pd is high, so that neither the follower nor the lift draws current in power-down. The discharge switch is the single column's 0.42/0.5 um device, and the pair's sequencer pulses it for 14 cycles instead of 2. At ss, 1.62 V, -40 C the lift leaves the column at 0.86 V, and the discharge takes it below 0.15 V in 37 ns and to 50 mV, the lowest level that a pixel at the bottom of the swing lets it reach, within 10 cycles (sizing/column_discharge_lift.sp, schematic). After power-down the column starts from vdd, where the park switch left it, less what the sink takes in the 80 cycles of bias settling. An earlier run of the same deck with a pfet pull-up brought the column from 1.6 V below 0.15 V in 66 ns.
 
 ### Operation in switched mode
 
