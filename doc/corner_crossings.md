@@ -176,13 +176,27 @@ The noise row sets its own temperature of 105 C, and `delay_slow_hot` does the s
 
 ## Misses
 
-Every bench ran to completion at every crossing. Three cases miss, each on the pending list with its figure:
+Every bench ran to completion at every crossing. Three cases missed in the runs of commit 49cf815:
 
-- The latest latched edge at ss hot (`crossing_edges_ss_hot`): 40.05 ns against the 40 ns of the typical row, after the tail went from fourteen to ten units for the power (doc/failures/crossing-edges-ss-hot.md).
-- The active power at ff_passive_high (`crossing_power_ff_passive_high`): 109.7 uW against the 100 uW of the typical row (doc/failures/active-power-extracted.md).
-- The column at az opening at ff_passive_high (`crossing_wakeup_column_ff_passive_high`): 1.66 mV against 1 mV, with eight input units on the column (doc/failures/wakeup-column-kick.md).
+- The latest latched edge at ss hot: 40.05 ns against the 40 ns of the typical row. Most of it was the conversion bench reading its zero before azh opened. With the zero at azh opening the same crossing reads 34.6 ns (`signoff sim sizing/crossings.toml conversion --corner ss --at temp=105`, commit 3c50ae0), and the case is off the pending list (doc/failures/crossing-edges-ss-hot.md).
+- The active power at ff_passive_high (`crossing_power_ff_passive_high`): 109.7 uW against the 100 uW of the typical row, and 109.2 uW on the layout with vhold screened (`signoff sim sizing/crossings.toml active --corner ff_passive_high`, commit 3c50ae0). It stays pending (doc/failures/active-power-extracted.md).
+- The column at ff_passive_high (`crossing_wakeup_column_ff_passive_high`): 1.66 mV against 1 mV at az opening. The row now judges the column at azh opening on two pixels, where it reads 1.36 mV (bottom of the swing) and 1.49 mV (mid-swing), and it stays pending (doc/failures/wakeup-column-kick.md).
 
-The standby figure at ss_passive_low (0.33 nA) is near the size of the solver's tolerance at -40 C, so it says only that the power-down current there is far below its limit.
+The standby figure at ss_passive_low (0.33 nA) is near the size of the solver's tolerance at -40 C, so it says only that the power-down current there is far below its limit. The single column's other benches were not run again at the crossings after the bench repairs and the screened layout.
+
+## The pair's short benches
+
+The pair's short benches ran once at the crossings as `signoff sim sizing/crossings_pair.toml follower modes standby startup wakeup --corner CORNER [--at NAME=VALUE] -j 3` at commit 190317b, with both comparator cores extracted and every other block from its schematic. sizing/crossings_pair.toml includes the pair's configuration and adds the two corners with the passives set against the transistors. The pair's conversion bench was not run at the crossings.
+
+| Crossing | `follower_off` (V) | `switched_agreement` (steps) | lowest gcol (V) | highest gcol above vdd (V) | `crosstalk` (uV) | `pair_standby` (nA) | `pair_wakeup` (us) | column at azh (mV) | held tail (%) | `pair_bias_startup` (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 105 C | -0.423 | -0.021 | 0.363 | -0.521 | 0.0 | 23.9 | 1.685 | 0.94 | +0.02 | 240 |
+| ff, 1.62 V, 105 C | -0.329 | -0.024 | 0.317 | -0.602 | 0.0 | 27.9 | 1.693 | 0.60 | +0.53 | 171 |
+| ss_passive_low | -0.482 | -0.022 | 0.475 | -0.429 | +0.1 | 17.5 | 1.686 | 0.27 | +0.50 | 268 |
+| ff_passive_high | -0.608 | -0.041 | 0.260 | -0.694 | -0.1 | 33.9 | 1.682 | 1.45 | +0.33 | 190 |
+| Limit | at most -0.3 | within 0.2 | at least -0.2 | at most 0.2 | within 100 | at most 200 | at most 2 | at most 1 | within 1 | at most 1000 |
+
+Every row is met at every crossing but the column at azh opening at ff_passive_high, which stays on the pending list as `crossing_pair_wakeup_column_ff_passive_high`. It is the single column's case: the same 68 cycles follow the discharge, and the follower brings the column up with about 140 ns of time constant there. `follower_off` has its least margin at ff, 1.62 V, 105 C, where the lift leaves the column at 0.97 V.
 
 ## Reset-noise model at the twelve crossings
 
