@@ -71,30 +71,31 @@ The internal nets gcol, gramp, out, ref, mirror, vhold and tail carry labels, so
 
 ## Performance
 
-The corners are the specification's: tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistors and capacitors, ff at 1.98 V and 105 C with low ones. Two runs of commit 49cf815 give the figures side by side:
-- **Extracted:** the sign-off run `signoff run signoff/dryreset.toml`, where the comparator is simulated from the capacitance extraction of its drawn core and every other block from its schematic. The README names the CI run that printed the same figures.
-- **Schematic:** `signoff sim signoff/dryreset.toml conversion noise offset delay wakeup standby active stability --schematic`, where the comparator is its schematic, which carries no wire loads because the extraction replaces them and LVS refuses ideal capacitors. This column shows what the drawn wiring costs, and it is not signed off: Chold is balanced against the drains and wiring that out carries in the drawn core, so without that wiring the trip with mismatch off moves to -0.75 mV at ff.
+The corners are the specification's: tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistors and capacitors, ff at 1.98 V and 105 C with low ones. Two runs give the figures side by side:
+- **Extracted:** the sign-off run `signoff run signoff/dryreset.toml` of commit 74d38b0, where the comparator is simulated from the capacitance extraction of its drawn core (with vhold screened) and every other block from its schematic. The README names the CI run of the same figures.
+- **Schematic:** `signoff sim signoff/dryreset.toml conversion noise offset delay wakeup standby active stability --schematic` of commit 49cf815, where the comparator is its schematic, which carries no wire loads because the extraction replaces them and LVS refuses ideal capacitors. It was not run again after the conversion, wake-up and standby benches were repaired, so their rows give the figures of the old benches in this column, and it is not signed off. Chold is balanced against the drains and wiring that out carries in the drawn core, so without that wiring the trip with mismatch off moves to -0.75 mV at ff.
 
 Each cell gives the worst corner, with the others in brackets where the row runs at several. Rows that do not simulate the comparator (column swing, bias start-up, the model) read the same in both runs and are given once.
 
 | Parameter | Condition | Extracted | Schematic | Limit |
 |---|---|---|---|---|
-| Input-referred noise at the column | 105 C, estimate from .noise and a transient redistribution step | 312.7 uV at ff (238.7 tt, 204.3 ss) | 312.6 uV at ff (249.9 tt, 221.4 ss) | 400 uV, stretch 300 uV |
-| Residual offset, \|mean\| + 3 sigma | 30 mismatch samples | 2.22 mV at ff (1.19 tt, 1.17 ss) | 2.51 mV at ff (1.44 tt, 1.41 ss) | 3 mV |
-| Offset with mismatch off | | +0.15 mV at ss (+0.10 tt, -0.05 ff) | -0.75 mV at ff (-0.20 tt, +0.00 ss), missed | 0.3 mV (project) |
+| Input-referred noise at the column | 105 C, estimate from .noise and a transient redistribution step | 312.7 uV at ff (238.7 tt, 204.2 ss) | 312.6 uV at ff (249.9 tt, 221.4 ss) | 400 uV, stretch 300 uV |
+| Residual offset, \|mean\| + 3 sigma | 30 mismatch samples | 2.18 mV at ff (1.20 tt, 1.18 ss) | 2.51 mV at ff (1.44 tt, 1.41 ss) | 3 mV |
+| Offset with mismatch off | | +0.16 mV at ss (+0.15 tt, -0.10 ff) | -0.75 mV at ff (-0.20 tt, +0.00 ss), missed | 0.3 mV (project) |
 | Delay at 0.1 mV/ns | worst of ten clock phases | 35.3 ns at ss (29.4 tt, 21.6 ff) | 23.1 ns at ss (20.3 tt, 10.0 ff) | 40 ns |
-| Delay at 0.1 mV/ns | ss, 1.62 V, 105 C | 34.1 ns | 23.9 ns | 40 ns |
-| Latched edges after their crossings | whole circuit, tt | 20.5 to 34.0 ns | 16.1 to 18.3 ns | -10 to 40 ns |
-| Wake-up to the first valid decision | | 1.58 us at ff (1.56 tt, 1.57 ss) | 1.57 us at ss (1.56 tt); at ff the measurement failed, because the column was still moving in the last 300 ns of the record | 2 us |
-| Column from its final level when az opens | | 0.95 mV at ss (0.35 tt, 0.38 ff) | 0.42 mV at ss (0.37 tt), not measured at ff | 1 mV (project) |
-| Held tail against the settled bias | | +0.70% at ff (+0.53 tt, -0.06 ss) | not measured at ff | 1% (project) |
-| Power-down current | ff, clock running | 77.6 nA | 75.9 nA | 200 nA |
-| Active power | tt | 87.2 uW | 68.0 uW | 100 uW |
+| Delay at 0.1 mV/ns | ss, 1.62 V, 105 C | 34.2 ns | 23.9 ns | 40 ns |
+| Latched edges after their crossings | whole circuit, tt, zero at azh opening | 22.3 to 31.5 ns | 16.1 to 18.3 ns | -10 to 40 ns |
+| Wake-up to the first valid decision | two pixels | 1.59 us at ff (1.56 tt, 1.57 ss) | 1.57 us at ss (1.56 tt); at ff the measurement failed, because the column was still moving in the last 300 ns of the record | 2 us |
+| Column from its final level | extracted at azh opening on two pixels; schematic at az opening on one | 0.75 mV at ff (0.60 tt, 0.33 ss) | 0.42 mV at ss (0.37 tt), not measured at ff | 1 mV (project) |
+| Held tail against the settled bias | extracted while the ramps are compared; schematic at az opening | +0.65% at ff (+0.49 tt, -0.12 ss) | not measured at ff | 1% (project) |
+| Power-down current | ff, clock running; extracted after a row with the pixel reset, schematic with the pixel never reset | 108.1 nA | 75.9 nA | 200 nA |
+| Active power | tt | 86.7 uW | 68.0 uW | 100 uW |
 | Auto-zero loop phase margin | closed-loop method | 86.9 deg at ff (87.2 tt, 87.5 ss) | 86.4 deg at ff (87.3 tt, 88.3 ss) | 60 deg |
-| Double-sampled code error | every corner | -0.99 to +0.74 steps | -1.00 to +0.68 steps | 1 step |
+| Double-sampled code error | every corner; extracted with the zero at azh opening | -0.27 to +0.89 steps | -1.00 to +0.68 steps | 1 step |
+| Double-sampled code error, quantization removed | every corner, project row | +0.46 steps at ff (+0.30 tt, +0.39 ss) | not run | 0.5 step (project) |
 | Column swing | ss | 264 mV | | 200 mV |
 | Bias start-up | worst of three runs, ss | 477 ns | | 1000 ns |
-| Pixel reset-noise model against transistors | worst corner ss, model bench of commit 2137600 | -5.5% (-1.6% tt, -3.2% ff) | | 10% |
+| Pixel reset-noise model against transistors | worst corner ss | -5.5% (-1.6% tt, -3.1% ff) | | 10% |
 
 The offset at ff is met on the extracted core. A split of its sigma put nearly all of it in the latch, whose own mismatch is referred to the column through the preamp's gain and the column divider, and on the extracted core most of the latch's part in its cross-coupled devices; the note doc/failures/offset-mismatch-ff.md gives the shares and the ten recorded attempts. The column divider is 0.75 at ff with eight input units a side, and the gain from the gates to out at ff is 21.0 (the noise bench's column-to-output gain, 15.7, over the divider).
 
@@ -108,7 +109,7 @@ The transistor estimate is fd's reset-on `.noise` times the gain that the releas
 
 ![Two rows at typical](conversion_tt.png)
 
-The plot is the typical conversion of the sign-off run of commit 49cf815, drawn by scripts/plot_conversion.py (`make plots` draws it from the last sign-off run). At tt the codes are 11 and 225 for the first row and 11 and 51 for the second, against column differences of 213.4 and 39.6 steps.
+The plot is the typical conversion of the sign-off run of commit 74d38b0, drawn by scripts/plot_conversion.py (`make plots` draws it from the last sign-off run). At tt the codes are 11 and 225 for the first row and 11 and 51 for the second, against column differences of 213.1 and 39.8 steps.
 
 ## Double-sampled histograms
 
@@ -171,3 +172,24 @@ A sample edge while ready is low is ignored. In plain mode (mode low) the same s
 ### Timing requirement
 
 The pixel reset must have ended before sample rises. fd keeps its charge once the reset opens, and part of it sits on the follower's gate, so a pixel released while its follower is off drops by the follower's bootstrap when its source comes back, and reads a large false signal. The conversion bench counts the colhigh windows during which rst is high (`reset_before_sample`, 0 in every run), and releases rst 43 ns before sample rises. A case with the reset over the off phase was not simulated.
+
+### Results of the pair
+
+The figures are read from `signoff run signoff/dryreset_pair.toml` at commit 74d38b0, with both comparator cores simulated from their capacitance extraction and every other block from its schematic. Each cell gives the worst corner, with the others in brackets. The limits are the project's own.
+
+| Parameter | Condition | Figure | Limit |
+|---|---|---|---|
+| Double-sampled code error of each column | switched mode, column a at full scale, column b dark | +0.71 steps at tt (ss -0.22 to +0.42, ff -0.35 to +0.54) | 1 step |
+| Double-sampled code error, quantization removed | same run, not a row | +0.55 steps at ss (tt +0.32, ff +0.40) | |
+| Switched minus plain, column levels at the two samples | latch idle, both modes in one run | -0.041 steps at ff (-0.031 tt, -0.022 ss) | 0.2 steps |
+| Follower Vgs less its threshold in the off phases | dark pixels | -0.498 V at ss (-0.557 tt, -0.585 ff) | -0.3 V |
+| gcol through the second preparation | brightest and darkest pixel | 0.312 V at ff lowest; 0.421 V below vdd at ss highest | -0.2 V to vdd + 0.2 V |
+| Column b's shift from column a's full-scale reset step | at column b's sample | 0.3 uV at ss | 100 uV |
+| Wake-up to both columns' first valid decision | from power-down | 1.703 us at ff (1.683 tt, 1.686 ss) | 2 us |
+| Worse column's distance from its level at azh opening | | 0.73 mV at ff (0.65 tt, 0.54 ss) | 1 mV |
+| Held tail while the ramps are compared | shared bias | +0.63% at ff (+0.38 tt, -0.20 ss) | 1% |
+| Active power over a switched row | tt, 1.8 V, pd release to the end of the second ramp | 154.0 uW | 175 uW |
+| Power-down current after a row | ff, 1.98 V, 105 C, columns parked | 32.6 nA | 200 nA |
+| Bias start-up, worst of three runs | | 325 ns at ss (220 tt, 154 ff) | 1000 ns |
+
+The pair's active power is averaged over a whole switched row, both preparations included, while the single column's is averaged over a ramp, so the two are not compared. Lifting each column twice a row and the doubled bias core are part of the pair's figure. The ramp line sees two Cramp of 826 fF for each pair.
