@@ -11,7 +11,7 @@ third review, of the drawn core and the time that its sign-off takes, added
 R13 to R17, and the work on the offset and power added S9 and S10. A
 fourth review, of the pair of columns with switched biasing, added R18 to
 R22, a review of the landed single column's benches added S11 to S15, and
-the work on the pair added S16 to S19. The last column names the test and says what the sign-off run
+the work on the pair added S16 to S18. The last column names the test and says what the sign-off run
 that the README names shows.
 
 .. list-table::
@@ -304,7 +304,7 @@ that the README names shows.
        (sizing/column_discharge_lift.sp). az, azh and ready move with it, so
        the on-time after the discharge stays 68 cycles.
      - ``pair_wakeup``, ``pair_wakeup_column`` and ``pair_function`` at every
-       corner, ``gate_excursion_low``. @R18@
+       corner, ``gate_excursion_low``. Met in the sign-off run of commit 74d38b0: wake-up 1.68 to 1.70 us, column 0.54 to 0.73 mV from its level at azh opening, code error -0.35 to +0.71 steps, lowest gcol 0.31 V.
    * - R19
      - The follower's Vgs cannot go below about 0 V while the pull-up holds
        the column, and its current stops at select, so a Vgs limit of -0.1 V
@@ -313,7 +313,7 @@ that the README names shows.
      - The row holds the follower's Vgs minus its own threshold, read from
        the device with the body effect of the lifted source, at most -0.3 V,
        over the second half of each off phase, dark pixels.
-     - ``follower_off`` at every corner. @R19@
+     - ``follower_off`` at every corner. Met: -0.557, -0.498 and -0.585 V at tt, ss and ff, and -0.33 V at the crossing ff, 1.62 V, 105 C.
    * - R20
      - Traps slower than the off phase keep part of their state, so the two
        samples' histories differ, and a flicker check against the spectrum
@@ -335,7 +335,7 @@ that the README names shows.
        requirement of the datasheet.
      - ``switched_agreement`` (both modes in one run, latch idle),
        ``bias_history`` (the sequencer at the pair's counts) and
-       ``reset_before_sample`` in the conversion bench. @R21@
+       ``reset_before_sample`` in the conversion bench. Met: switched minus plain -0.041 to -0.022 steps, 0 failures at the pair's counts, no reset during an off phase.
    * - R22
      - Views existed for leaves and whole circuits that nobody places.
      - medium
@@ -350,7 +350,7 @@ that the README names shows.
      - The zero is the mean of the column and the ramp over the clock period
        that ends 1 ns before azh opens, and the column is read as its
        one-period mean at each crossing (doc/failures/conversion-zero-reference.md).
-     - ``edges_typical``, ``function_typical`` and ``function``. @S11@
+     - ``edges_typical``, ``function_typical`` and ``function``. Met: latched edges 22.3 to 31.5 ns at tt, code error -0.27 to +0.89 steps over the corners; the latest edge at ss, 1.62 V, 105 C reads 34.6 ns.
    * - S12
      - At the default abstol of 1 pA the function row at ff read -0.99 steps
        and 0.01 steps at 1e-14, a reset code apart. The row's figure is also
@@ -360,14 +360,14 @@ that the README names shows.
        ``function_systematic`` gives the double-sampled error with the
        quantization removed (doc/failures/conversion-bench-tolerance.md,
        doc/failures/conversion-systematic-measure.md).
-     - ``function`` and ``function_systematic`` at every corner. @S12@
+     - ``function`` and ``function_systematic`` at every corner. Met: ``function_systematic`` +0.05 to +0.46 steps over the corners, the larger figure on the full-scale row.
    * - S13
      - ``wakeup_column`` read the column 1 ns before az opens with a pixel at
        the bottom of the swing, while the zero is frozen at azh opening.
      - medium
      - The column is judged 1 ns before azh opens, with two macros on one
        bench, one pixel at the bottom of the swing and one at mid-swing.
-     - ``wakeup_column``. @S13@
+     - ``wakeup_column``. Met: 0.60, 0.33 and 0.75 mV at tt, ss and ff. At ff, 1.98 V, 105 C with high passives it reads 1.49 mV and stays pending.
    * - S14
      - The held tail stepped with the az and azh edges, +1.5%, +0.9% and
        +1.7% while the ramps were compared, because the extracted core
@@ -376,14 +376,14 @@ that the README names shows.
      - vhold is screened from the switch lines by a vdd plate and wire in
        layout/comparator.py, and the row reads the held tail while the ramps
        are compared (doc/failures/extracted-vhold-coupling.md).
-     - ``wakeup_tail_hold``. @S14@
+     - ``wakeup_tail_hold``. Met: coupling from az 0.016 fF (was 0.78 fF), held tail +0.49%, -0.12% and +0.65% while the ramps are compared.
    * - S15
      - The standby bench never reset its pixel; a row ends with the pixel
        reset and its column floating up on the follower.
      - medium
      - The bench runs a short row with the pixel reset and averages the
        second microsecond of power-down (doc/failures/standby-row-end.md).
-     - ``standby`` at ff. @S15@
+     - ``standby`` at ff. Met: 108.1 nA at ff, 1.98 V, 105 C (296 nA over the first microsecond after pd).
    * - S16
      - A shared bias at the single column's current pulled two held tails
        from vdd too slowly: the tail was frozen 59.8% low at ss.
@@ -391,7 +391,7 @@ that the README names shows.
      - ``bias_pair`` runs twice the core current at the same current
        density, with an lvt start-up kick for the cold start
        (doc/failures/pair-shared-bias-slew.md).
-     - ``pair_tail_hold`` and ``pair_bias_startup`` at every corner. @S16@
+     - ``pair_tail_hold`` and ``pair_bias_startup`` at every corner. Met: held tail +0.38%, -0.20% and +0.63%, start-up 220, 325 and 154 ns.
    * - S17
      - A pfet pull-up to vdd lifted a bright column's gate 0.215 V above vdd
        at ss, and a floating column drew 215 nA from the pair 1 us into
@@ -399,7 +399,7 @@ that the README names shows.
      - high
      - An nfet lift stops a threshold below vdd, and a pfet park switch holds
        the columns at vdd in power-down (doc/failures/pair-lift-and-park.md).
-     - ``gate_excursion_high`` and ``pair_standby``. @S17@
+     - ``gate_excursion_high`` and ``pair_standby``. Met: highest gcol 0.42 V below vdd at ss, 32.6 nA at ff.
    * - S18
      - A pixel released in power-down read 150 mV of signal while dark, and a
        soft reset that started above the reset drain ended 9 mV above one
@@ -408,4 +408,4 @@ that the README names shows.
      - The pair's benches release the pixels while the followers carry their
        row current, after a reset as long as the row's own
        (doc/failures/pair-dark-release.md).
-     - ``pair_function`` with column b dark. @S18@
+     - ``pair_function`` with column b dark. Met: both columns' code errors, the dark one included, -0.35 to +0.71 steps over the corners.
