@@ -17,3 +17,5 @@ az and azh now close at cycle 80, as the discharge starts (rtl/sequencer.sv, `AZ
 3. **A discharge pulse of one cycle**, so that the column falls less far: 3.96 mV at ss, because at ss one cycle does not bring the column below the pixel's level, and it then comes down through the sink alone; 1.02 mV at ff_passive_high. Rejected.
 
 At the crossing ff_passive_high (ff, 1.98 V, 105 C, high passives) the row reads 1.66 mV: the discharge pulls the column 210 mV below its level there, and the follower brings it back with a time constant of about 140 ns (read from the run's column waveform) against the 540 ns before az opens. With four input units that crossing read 0.67 mV on the schematic. The lever left is the time between the discharge and az opening, which would move az, azh and ready later by about 18 cycles (wake-up 1.76 us against its 2 us) and every bench timed to the sequencer with them; it was not made in this revision. The case stays on the pending list as `crossing_wakeup_column_ff_passive_high` with its figure.
+
+The row now judges the column 1 ns before azh opens, on a pixel at the bottom of the swing and one at mid-swing, where the zero is frozen (doc/failures/wakeup-column-at-azh.md). At ff_passive_high it reads 1.36 and 1.49 mV there, and the case stays pending with the second figure. The pair runs the same 68 cycles after its 14-cycle discharge, and its worse column reads 1.45 mV at azh opening at the same crossing (`signoff sim sizing/crossings_pair.toml wakeup --corner ff_passive_high`, commit 190317b), which is on the pending list as `crossing_pair_wakeup_column_ff_passive_high`. The lever is still the on-time after the discharge, which neither product changed in this revision.
