@@ -15,3 +15,5 @@ The sequencer now releases pd, settles the bias for 80 cycles, pulses discharge 
 | settle falls at cycle 90, az closes at 82 | +0.78% | +0.65% | +0.56% |
 
 The figures are from `signoff sim signoff/dryreset.toml wakeup --corner tt,ss,ff` on the schematic. The remaining positive error is the charge that the settle switch's nfet leaves on the held node when it opens. The project's row `wakeup_tail_hold` holds the error within 1%.
+
+Part of the positive error left here was the settle line's own wiring, not the settle switch's charge: the extracted core coupled settle, settleb and pdb onto vhold until the layout screened them (doc/failures/extracted-vhold-coupling.md), and with the screen the held tail reads +0.49%, -0.12% and +0.65% while the ramps are compared (sign-off run of commit 74d38b0).
