@@ -4,7 +4,7 @@ Every bench ran with a 0.05 to 0.1 ns print step, which ngspice also takes as it
 
 ## Cause common to the clocked benches
 
-ref floats on Chold from azh opening, and the latch kicks it every clock. At ngspice's default tolerances (reltol 1e-3, abstol 1 pA) each step leaves a small charge error on it, so ref drifts by an amount that depends on the step alone. In the conversion bench at ff, after the first row's pixel reset, ref drifted by -3 mV/us at a 0.1 ns step, -9 mV/us at 0.05 ns and -11 mV/us at 0.25 ns, and by about -1 mV/us with reltol 1e-4, while out, gcol, gramp and vhold agreed between the runs within 0.3 mV. The benches that read a decision more than a few hundred nanoseconds after azh opens therefore set a tighter tolerance: conversion and delay reltol 1e-4, offset abstol 1e-14.
+ref floats on Chold from azh opening, and the latch kicks it every clock. At ngspice's default tolerances (reltol 1e-3, abstol 1 pA) each step leaves a small charge error on it, so ref drifts by an amount that depends on the step alone. In the conversion bench at ff, after the first row's pixel reset, ref drifted by -3 mV/us at a 0.1 ns step, -9 mV/us at 0.05 ns and -11 mV/us at 0.25 ns, and by about -1 mV/us with reltol 1e-4, while out, gcol, gramp and vhold agreed between the runs within 0.3 mV. The benches that read a decision more than a few hundred nanoseconds after azh opens therefore set a tighter tolerance: conversion and delay reltol 1e-4, offset abstol 1e-14. The conversion bench later took abstol 1e-14 as well, after its reset code at ff moved with the abstol (doc/failures/conversion-bench-tolerance.md).
 
 ## Conversion
 
