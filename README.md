@@ -111,24 +111,28 @@ The pair's short benches ran once at the crossings, outside CI (`signoff sim siz
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 082c600 with an empty HOME took 25.0 minutes pinned to two cores (`taskset -c 0,1 bash .ci/run`, 49 CPU-minutes of user and system time) on an eight-core machine, and ended green: `SIGNOFF PASS comparator` and `SIGNOFF PASS dryreset`, with every figure equal to those of the eight-core sign-off runs of commit 49cf815 above. That is within the 60 minutes that a two-core run must meet and within the specification's aim of 30 minutes. The previous revision's clean clone of commit 04f406e took 25.2 minutes in the same way. The clean clone of commit 52fe416 took 24.4 minutes in the same way and ended green, with `SIGNOFF PASS comparator` and `SIGNOFF PASS dryreset`. At that commit the model bench measures the release on two more columns and runs two more `.noise` analyses. The run's CPU time was not summed; each of the model's three run folders spans about 19 s, first file to last.
+`.ci/run` on a clean clone of commit 74d38b0 with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`) on an eight-core machine, ended green in 65.1 minutes with 124.6 CPU-minutes of user and system time: `SIGNOFF PASS comparator`, `SIGNOFF PASS dryreset` and `SIGNOFF OPEN dryreset_pair` with only `model_flicker` open, every figure equal to those above. That is over the 60 minutes that a two-core run must meet. For its first 28 minutes the sign-off runs that give the figures above ran on the other six cores of the same machine, and its runs read slower than the same benches alone (24 s an offset sample against 16.3 s in the two-core run of commit 082c600, and 411 s a single-column conversion against 320 to 331 s with three at once in doc/failures/conversion-bench-tolerance.md), so the unloaded time was not measured. A second two-core run, started on two other cores, was stopped to free the machine. The pair's configuration took 26 minutes of that run and 46.6 minutes of run time, over its budget of 40 CPU-minutes, and its conversion alone took 36.9 minutes (738 s a corner). The single column's configuration took 39 minutes.
 
-The table gives each bench's minutes in the two-core run of 082c600, summed over its runs from each run folder's first to its last file (one ngspice run a core, so close to CPU time).
+The table gives each bench's minutes in that run, summed over its runs from each run folder's first to its last file (one ngspice run a core, so close to CPU time, but stretched by the other runs on the machine).
 
 | Bench | Runs | Minutes, two-core run | Seconds a run |
 |---|---|---|---|
-| offset | 93 | 25.3 | 16.3 |
-| conversion | 3 | 12.3 | 247 |
-| delay | 4 | 2.2 | 32 |
-| flow | 1 | 1.8 | 111 |
-| wakeup | 3 | 1.5 | 30 |
-| noise | 3 | 1.5 | 30 |
-| cosim_smoke | 3 | 1.0 | 20 |
-| model | 3 | 0.9 | 19 |
-| core (comparator configuration) | 3 | 0.9 | 18 |
-| active, standby, column, startup, stability, sequencer, symmetry | 11 | 0.8 | under 18 |
+| offset | 93 | 37.1 | 24 |
+| pair conversion | 3 | 36.9 | 738 |
+| conversion | 3 | 20.6 | 411 |
+| wakeup, pair wakeup | 6 | 9.3 | 84 to 103 |
+| delay | 4 | 2.9 | 44 |
+| pair modes, and again for the planted fault | 6 | 4.2 | 53 |
+| flow | 1 | 2.4 | 141 |
+| noise | 3 | 2.1 | 42 |
+| model | 3 | 1.7 | 34 |
+| cosim_smoke | 3 | 1.5 | 30 |
+| core (comparator configuration) | 3 | 1.4 | 29 |
+| the rest (standby, active, column, startup, stability, follower, sequencer, symmetry) | 20 | 2.8 | under 50 |
 
-The rest of the run (installing, building, the tests, DRC, LVS, extraction and the planted faults) took under two minutes. The conversion bench's three runs are the longest single runs.
+The rest of the run (installing, building, the tests, DRC, LVS and extraction) took under two minutes. On eight cores or more `.ci/run` runs the pair's configuration beside the others on half of the cores; the README's closing lines of the run of that kind are below.
+
+@EIGHT@
 
 ## Getting started
 
