@@ -130,9 +130,9 @@ The table gives each bench's minutes in that run, summed over its runs from each
 | core (comparator configuration) | 3 | 1.4 | 29 |
 | the rest (standby, active, column, startup, stability, follower, sequencer, symmetry) | 20 | 2.8 | under 50 |
 
-The rest of the run (installing, building, the tests, DRC, LVS and extraction) took under two minutes. On eight cores or more `.ci/run` runs the pair's configuration beside the others on half of the cores; the README's closing lines of the run of that kind are below.
+The rest of the run (installing, building, the tests, DRC, LVS and extraction) took under two minutes. On eight cores or more `.ci/run` runs the pair's configuration beside the others on three eighths of the cores.
 
-@EIGHT@
+On eight cores, a plain `.ci/run` on a clean clone of commit 4140df4 with an empty HOME ended green in 18.8 minutes (129.8 CPU-minutes), with the pair's configuration on three of the cores and the others on five: `SIGNOFF PASS comparator`, `SIGNOFF PASS dryreset` and `SIGNOFF OPEN dryreset_pair` with only `model_flicker` open, every figure equal to those above. An earlier run of commit 63e94e0 that gave the pair half of the cores ended green in 20.5 minutes, with the pair done seven minutes before the others. Both eight-core runs took about as much CPU time as the two-core run (123.1 and 129.8 CPU-minutes against 124.6), so a two-core run on an idle machine would still take over 60 minutes. The offset bench's samples took 25 s each in the eight-core runs too, against 16.3 s in the two-core run of commit 082c600, and why was not traced. Commits after 4140df4 change only documents.
 
 ## Getting started
 
@@ -146,7 +146,7 @@ This installs the Python packages, builds the sequencer and passes the tests (th
 
     make test
 
-`make signoff` runs the single column's sign-off, `signoff run signoff/dryreset_pair.toml` the pair's and `signoff run signoff/comparator.toml` the drawn core's, and `.ci/run` does all of it from a clean build, as CI does. With eight cores or more `.ci/run` runs the pair's configuration beside the others, each on half of the cores. The pair's short benches at the crossings run with `signoff sim sizing/crossings_pair.toml follower modes standby startup wakeup --corner CORNER`. After a sign-off run, `make histograms` runs the model's double-sampled histograms at every corner with that run's comparator figures and rewrites doc/cds_histograms.md and its plot.
+`make signoff` runs the single column's sign-off, `signoff run signoff/dryreset_pair.toml` the pair's and `signoff run signoff/comparator.toml` the drawn core's, and `.ci/run` does all of it from a clean build, as CI does. With eight cores or more `.ci/run` runs the pair's configuration on three eighths of the cores beside the others. The pair's short benches at the crossings run with `signoff sim sizing/crossings_pair.toml follower modes standby startup wakeup --corner CORNER`. After a sign-off run, `make histograms` runs the model's double-sampled histograms at every corner with that run's comparator figures and rewrites doc/cds_histograms.md and its plot.
 
 Two longer runs of the reset-noise model stay outside CI, and their results are in doc/corner_crossings.md:
 - `make crossings-model` runs the model bench at the twelve crossings of process, supply and temperature, in build/crossings/model (about 5 CPU-minutes).
