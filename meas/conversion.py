@@ -121,6 +121,14 @@ def systematic_steps(time, decision, evaluations, signal, reset, period):
     return delays, delays[1] - delays[0] + start_steps
 
 
+def code_figures(signal, reset, error_name):
+    """Codes, the column's own difference, the code error and the lags of a signal and a reset conversion."""
+    column_steps = (reset["column"] - signal["column"]) / signal["step"]
+    figures = [("code_signal", signal["code"]), ("code_reset", reset["code"]), ("column_steps", column_steps),
+               (error_name, reset["code"] - signal["code"] - column_steps)]
+    return figures + [("lag_ns", (edge["rise"] - edge["cross"]) * 1e9) for edge in (signal, reset)]
+
+
 def measure_table(table):
     time = table["time"]
     threshold, clock_edges, period = clock(table)
@@ -161,11 +169,7 @@ def measure_table(table):
             raise MeasureError(f"{len(spans)} ramp windows in row {row + 1}, a signal and a reset expected")
         signal, reset = (edge_of(table, start, end, clock_edges, threshold, period, column, difference)
                          for start, end in spans)
-        column_steps = (reset["column"] - signal["column"]) / signal["step"]
-        figures += [("code_signal", signal["code"]), ("code_reset", reset["code"]),
-                    ("column_steps", column_steps),
-                    ("cds_error_steps", reset["code"] - signal["code"] - column_steps)]
-        figures += [("lag_ns", (edge["rise"] - edge["cross"]) * 1e9) for edge in (signal, reset)]
+        figures += code_figures(signal, reset, "cds_error_steps")
 
         # quantization removed, from the latch's input at each evaluation
         delays, systematic = systematic_steps(time, decision, evaluations, signal, reset, period)

@@ -2,12 +2,13 @@
 
 import numpy
 
-from meas.conversion import ZERO_GUARD, clock, edge_of, mean_over, running_mean, systematic_steps, windows
+from meas.conversion import ZERO_GUARD, clock, code_figures, edge_of, mean_over, running_mean, systematic_steps, windows
 from meas.waves import MeasureError, crossings, main, read_table, value_at
 
 VECTORS = ["clk", "count", "ramp", "col_a", "col_b", "q_a", "q_b", "ready", "az", "azh", "clkb", "pd",
            "colhigh", "rst", "sample", "supply_power", "out_a", "ref_a", "out_b", "ref_b"]
 COLUMNS = ("a", "b")
+
 
 def reset_in_colhigh(time, colhigh, rst, threshold):
     """Number of colhigh windows during which the pixel reset is high."""
@@ -62,11 +63,7 @@ def measure_table(table):
         view = {"time": time, "q": table[f"q_{column}"], "ramp": table["ramp"]}
         signal, reset = (edge_of(view, start, end, clock_edges, threshold, period, level, difference)
                          for start, end in ramps)
-        column_steps = (reset["column"] - signal["column"]) / signal["step"]
-        figures += [("code_signal", signal["code"]), ("code_reset", reset["code"]),
-                    ("column_steps", column_steps),
-                    ("pair_cds_error_steps", reset["code"] - signal["code"] - column_steps)]
-        figures += [("lag_ns", (edge["rise"] - edge["cross"]) * 1e9) for edge in (signal, reset)]
+        figures += code_figures(signal, reset, "pair_cds_error_steps")
         figures.append(("q_at_ready", int(value_at(time, table[f"q_{column}"], first_ready[0]) > threshold)))
 
         # quantization removed, as in the single column's conversion bench
